@@ -36,7 +36,11 @@ test: pytest
 	@echo "--- signoff/pending: open items ---"
 	@cat signoff/pending
 
-layout baseline model:
+layout: $(VENV)/.ready
+	python3 layout/shrike_core.py build/gds/shrike_core.gds
+	signoff extract signoff/shrike_core.toml shrike_core
+
+baseline model:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

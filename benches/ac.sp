@@ -5,8 +5,11 @@
 * prints nothing otherwise.
 .include cells/shrike_amp.spice
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VINP inp 0 0.5
+* on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)
+VEN en_drv 0 {vdd}
+REN en_drv en 5k
+VINP inp_drv 0 0.5
+RINP inp_drv inp 2k
 LDC out inn 1G
 CAC inn drv 1
 VAC drv 0 dc 0 ac 1

@@ -19,22 +19,29 @@
 * 0.15 V to 0.6 V. Both ends are read on the sweep's 5 mV grid.
 .include cells/shrike_amp.spice
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VINA inpa 0 0.5
+* on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)
+VEN en_drv 0 {vdd}
+REN en_drv en 5k
+VINA inpa_drv 0 0.5
+RINA inpa_drv inpa 2k
 XA vdd 0 en inpa outa outa shrike_amp
 CLA outa 0 2p
-VINB inpb 0 0.40
+VINB inpb_drv 0 0.40
+RINB inpb_drv inpb 2k
 XB vdd 0 en inpb fbb outb shrike_amp
 XFB outb fbb 0 shrike_fb
 CLB outb 0 2p
-VINC inpc 0 0.15
+VINC inpc_drv 0 0.15
+RINC inpc_drv inpc 2k
 XC vdd 0 en inpc fbc outc shrike_amp
 XFC outc fbc 0 shrike_fb
 CLC outc 0 2p
-VIND inpd 0 0.25
+VIND inpd_drv 0 0.25
+RIND inpd_drv inpd 2k
 XD vdd 0 en inpd outd outd shrike_amp
 CLD outd 0 2p
-VINE inpe 0 0.6
+VINE inpe_drv 0 0.6
+RINE inpe_drv inpe 2k
 XE vdd 0 en inpe oute oute shrike_amp
 CLE oute 0 2p
 .control

@@ -12,22 +12,27 @@
 * figure.
 .include cells/shrike_amp.spice
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
+* on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)
+VEN en_drv 0 {vdd}
+REN en_drv en 5k
 * A: follower
-VINA inpa 0 0.5
+VINA inpa_drv 0 0.5
+RINA inpa_drv inpa 2k
 XA vdd 0 en inpa fba outa shrike_amp
 CLA outa 0 2p
 VPA fba outa dc 0 ac 0
 IPA 0 outa dc 0 ac 0
 * B: gain 2 at the step's end
-VINB inpb 0 0.40
+VINB inpb_drv 0 0.40
+RINB inpb_drv inpb 2k
 XB vdd 0 en inpb fbb outb shrike_amp
 CLB outb 0 2p
 VPB outbf outb dc 0 ac 0
 IPB 0 outb dc 0 ac 0
 XFB outbf fbb 0 shrike_fb
 * C: gain 2 at the step's start
-VINC inpc 0 0.15
+VINC inpc_drv 0 0.15
+RINC inpc_drv inpc 2k
 XC vdd 0 en inpc fbc outc shrike_amp
 CLC outc 0 2p
 VPC outcf outc dc 0 ac 0

@@ -3,8 +3,12 @@
 * prints only when the circuit is alive (I_B > 1 uA and OUT within 20 mV of INP).
 .include cells/shrike_amp.spice
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VINP inp 0 dc 0.5 ac 1
+* on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)
+VEN en_drv 0 {vdd}
+REN en_drv en 5k
+VINP inp_drv 0 dc 0.5 ac 1
+* noiseless, so that the figure is the amplifier's own noise
+RINP inp_drv inp 2k noisy=0
 XDUT vdd 0 en inp out out shrike_amp
 CL out 0 2p
 .control

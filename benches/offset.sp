@@ -4,8 +4,11 @@
 * 20 mV of INP); a dead sample prints no figure, so the row cannot pass on equal dead values.
 .include cells/shrike_amp.spice
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VINP inp 0 0.5
+* on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)
+VEN en_drv 0 {vdd}
+REN en_drv en 5k
+VINP inp_drv 0 0.5
+RINP inp_drv inp 2k
 XDUT vdd 0 en inp out out shrike_amp
 CL out 0 2p
 .control

@@ -6,8 +6,11 @@
 .include cells/shrike_amp.spice
 .options reltol=1e-5 vntol=1e-7
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VINP inp 0 pwl(0 0.2 1u 0.2 1.001u 0.6 2u 0.6 2.001u 0.2)
+* on-chip drivers: 2 kohm and 1 ns edges at INP, 5 kohm at EN (a logic gate)
+VEN en_drv 0 {vdd}
+REN en_drv en 5k
+VINP inp_drv 0 pwl(0 0.2 1u 0.2 1.001u 0.6 2u 0.6 2.001u 0.2)
+RINP inp_drv inp 2k
 XDUT vdd 0 en inp out out shrike_amp
 CL out 0 2p
 .control

@@ -9,8 +9,11 @@
 .include cells/shrike_amp.spice
 .options reltol=1e-5 vntol=1e-7
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VINP inp 0 pwl(0 0.15 1u 0.15 1.001u 0.40)
+* on-chip drivers: 2 kohm and 1 ns edges at INP, 5 kohm at EN (a logic gate)
+VEN en_drv 0 {vdd}
+REN en_drv en 5k
+VINP inp_drv 0 pwl(0 0.15 1u 0.15 1.001u 0.40)
+RINP inp_drv inp 2k
 XDUT vdd 0 en inp fb out shrike_amp
 XFB out fb 0 shrike_fb
 CL out 0 2p

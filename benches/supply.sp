@@ -5,8 +5,11 @@
 * 0.8 V at the end).
 .include cells/shrike_amp.spice
 VDD vdd 0 pwl(0 0 10u {vdd})
-VINP inp 0 0.40
-XDUT vdd 0 vdd inp fb out shrike_amp
+* on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)
+VINP inp_drv 0 0.40
+RINP inp_drv inp 2k
+REN vdd en 5k
+XDUT vdd 0 en inp fb out shrike_amp
 XFB out fb 0 shrike_fb
 CL out 0 2p
 .control

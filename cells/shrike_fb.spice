@@ -1,13 +1,18 @@
-* shrike_fb: the feedback network for a noninverting gain of 2, returned to ground.
-* R1 from OUT to FB and R2 from FB to VSS, equal, each about 40 kohm on res_high_po: the divider
-* draws I_FB <= 10 uA at OUT = 0.8 V (under 15 % of I7 at ss_cold) and keeps the pole of
-* (R1 || R2) with the input capacitance at INN above 4 x the gain-2 crossover.
-* Each resistor is two equal segments of res_high_po_0p69, l = 41 um (about 20.3 kohm each with
-* the heads); 0.69 um width for R1:R2 matching (the gain), equal segments so that R1 and R2
-* share every layout feature. Bodies on the substrate (VSS).
+* shrike_fb: gain-2 feedback network, returned to ground
 .subckt shrike_fb OUT FB VSS
+
+* two equal 40 kohm halves, each two segments of res_high_po_0p69 at l 41 um
+* I_FB stays under 15 % of I7 at ss_cold, and (R1 || R2) C_INN stays 4 x above the gain-2
+* crossover. Equal segments give R1 and R2 the same layout features, so the gain matches.
 XR1A OUT R1M VSS sky130_fd_pr__res_high_po_0p69 l=41
 XR1B R1M FB VSS sky130_fd_pr__res_high_po_0p69 l=41
 XR2A FB R2M VSS sky130_fd_pr__res_high_po_0p69 l=41
 XR2B R2M VSS VSS sky130_fd_pr__res_high_po_0p69 l=41
+
+* estimated wire loads, met1 at 0.1 fF/um
+* the tap FB runs about 80 um to the amplifier's INN; OUT about 50 um to R1
+CWFB FB VSS 8f
+CWOUT OUT VSS 5f
+CWR1M R1M VSS 2f
+CWR2M R2M VSS 2f
 .ends shrike_fb

@@ -82,6 +82,6 @@ line is the verdict, and only SIGNOFF PASS is signed off.
 | cells/ | one block a file, hand-written SPICE: shrike_bias (reference), shrike_pair, shrike_stage2, shrike_replica, shrike_core, shrike_fb (gain-2 divider), shrike_amp (the macro) |
 | benches/ | plain ngspice decks: ac, loop, slew, step, offset, supply, startup, noise, headroom |
 | shrike/ | Python: extract (phase margin and settling extractors, the benches' post scripts), corners and sim (`make sim`), results (the table above) |
-| tests/ | pytest; tests/faults: the planted faults that signoff's faults check applies to a copy |
+| tests/ | pytest; tests/cases: the planted faults that signoff's faults check applies to a copy |
 | signoff/ | shrike.toml (benches, cells, own rows, faults), shrike.limits.toml (the specification's locked limits), pending |
 | docs/ | review.md (each design-review finding and the test that covers it), failures.md |
