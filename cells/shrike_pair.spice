@@ -25,15 +25,4 @@ XMEN PB EN IB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XMPBU PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD1D D1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMXD X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, met1 at 0.1 fF/um
-* PB runs to M7 and M9 across the core, about 200 um
-CWPB PB VSS 20f
-* INP and INN from the ports to the pair's gates, about 50 um each
-CWINP INP VSS 5f
-CWINN INN VSS 5f
-* X from M2 and M4 to Mz and M6's gate, about 150 um
-CWX X VSS 15f
-CWD1 D1 VSS 3f
-CWTAIL TAIL VSS 3f
 .ends shrike_pair

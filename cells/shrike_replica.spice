@@ -12,7 +12,4 @@ XM6R R R VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.8 ad=3.625 as=3.625 pd=2
 
 * VZ to VSS when disabled
 XMZD VZ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire load: VZ to Mz's gate beside M6, about 60 um of met1
-CWVZ VZ VSS 6f
 .ends shrike_replica

@@ -21,10 +21,4 @@ XMZ Y VZ X X sky130_fd_pr__nfet_01v8_lvt w=30.5 l=0.8 ad=8.845 as=8.845 pd=61.58
 
 * OUT to VSS when disabled
 XMOD OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, met1 at 0.1 fF/um
-* OUT from M6, M7 and Cc's top plate to the port, about 150 um
-CWOUT OUT VSS 15f
-* Y is Cc's met3 bottom plate (about 10 fF to substrate) and 40 um to Mz
-CWY Y VSS 14f
 .ends shrike_stage2
