@@ -1,13 +1,6 @@
-startup: shrike-amp's power-up with EN tied to VDD (10 us and 1 ms ramps), then EN cycled
-* Row startup (startup.iref_ua >= 1 uA at every corner): the least of three starts.
-*   run 1: VDD 0 -> {vdd} in 10 us, every node at 0 V (uic), EN = VDD; I_B over 45-50 us;
-*          EN low 50-60 us: I_B and I(VDD) over 57-60 us; EN high again: I_B over 95-100 us.
-*   run 2: the same power-up with a 1 ms ramp; I_B over 1.04-1.05 ms.
-* iref_ua is the least start's I_B, but 0 if I_B ends at or under 1 uA in any start, or if the
-* start-up device still conducts more than 1 % of I_B at the end of any start.
-* signoff supplies the models, corner, temperature and {vdd}.
+startup: shrike-amp power-up with EN tied to VDD (10 us and 1 ms ramps), then EN cycled
 
-* Gear integration: with the trapezoidal rule, capacitor currents keep ringing point to point
+* Use gear integration. With the trapezoidal rule, capacitor currents keep ringing point to point
 * after EN's edges, and a supply or I_B sample can be 1 % off though every node has settled.
 .option reltol=1e-4 method=gear
 .include cells/shrike_amp.spice
@@ -15,41 +8,45 @@ startup: shrike-amp's power-up with EN tied to VDD (10 us and 1 ms ramps), then 
 .param ten_lo=50u
 .param ten_hi=60u
 
-* VDD ramps from 0 V; EN is VDD times a 1/0 control, so it is tied to VDD except in the window.
+* supply and per-amplifier sensing
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
-VENC enc 0 PWL(0 1 {ten_lo} 1 {ten_lo+100n} 0 {ten_hi} 0 {ten_hi+100n} 1)
-BEN en 0 V = v(vdd)*v(enc)
+VIDD1 vdd vdd1 0
+VIDD2 vdd vdd2 0
 
-* ---- DUT: two whole amplifiers as followers with 2 pF, INP at 0.2 V and at 0.6 V, each on its
-* own supply source, so that the EN-low window shows each one's I(VDD) (design review R10) ----
-VDD2 vdd2 0 PWL(0 0 {tramp} {vdd})
-VINP1 inp1 0 0.2
-VINP2 inp2 0 0.6
-XDUT vdd 0 en inp1 out1 out1 shrike_amp
+* EN driver
+* EN comes from a kit inverter on the ramped supply, so EN tied high rides the ramp through the
+* pfet's on-resistance and its edges are the inverter's own.
+VENC enc 0 PWL(0 0 {ten_lo} 0 {ten_lo+1n} {vdd} {ten_hi} {vdd} {ten_hi+1n} 0)
+XENP en enc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENN en enc 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* two followers, INP at 0.2 V and 0.6 V through 2 kohm (design review R10)
+VINP1 inps1 0 0.2
+RINP1 inps1 inp1 2k
+VINP2 inps2 0 0.6
+RINP2 inps2 inp2 2k
+XDUT vdd1 0 en inp1 out1 out1 shrike_amp
 XDUT2 vdd2 0 en inp2 out2 out2 shrike_amp
 CL1 out1 0 2p
 CL2 out2 0 2p
-* ---- end of DUT ----
 
 .control
 set num_threads=1
-* I_B: the reference's output device; the start-up device's drain current; in each amplifier
 set ib_vec = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
 set su_vec = @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 set ib2_vec = @m.xdut2.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
 set su2_vec = @m.xdut2.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
+save i(vidd1) i(vidd2) $ib_vec $su_vec $ib2_vec $su2_vec
 
-save i(vdd) i(vdd2) $ib_vec $su_vec $ib2_vec $su2_vec
-
-* each meas starts from a sentinel, so that a failed meas is seen and its figure not printed
+* every meas starts from a sentinel, so a failed one prints no figure
 let fail = -1e30
 
-* ---- run 1: 10 us ramp, then EN low 10 us, then EN high ----
-tran 10n 100u 0 50n uic
-* both amplifiers at each instant: the lesser I_B, the greater start-up and supply currents
+* 10 us ramp, EN low 50-60 us, restart
+* The step is held to 10 ns so that the reference's settling after the restart is resolved.
+tran 10n 100u 0 10n uic
 let ib_t = ($ib_vec + $ib2_vec - abs($ib_vec - $ib2_vec))/2
 let su_t = (abs($su_vec) + abs($su2_vec) + abs(abs($su_vec) - abs($su2_vec)))/2
-let idd_t = (-i(vdd) - i(vdd2) + abs(i(vdd) - i(vdd2)))/2
+let idd_t = (i(vidd1) + i(vidd2) + abs(i(vidd1) - i(vidd2)))/2
 let ib1 = fail
 let su1 = fail
 let iben = fail
@@ -62,7 +59,54 @@ meas tran iben avg ib_t from=57u to=60u
 meas tran idden avg idd_t from=57u to=60u
 meas tran ib3 avg ib_t from=95u to=100u
 meas tran su3 avg su_t from=95u to=100u
-* a new tran makes a new plot: keep run 1's results as variables
+
+* restart overshoot, ringing and settling, worst amplifier
+* Ringing counts the crossings of final +-1 % after the peak: 1 is a clean settle, and every
+* excursion out of the band and back adds 2.
+let overshoot = fail
+let ringing = fail
+let settle = fail
+let dead = 0
+let npts = length(time)
+let window = (time gt 60u) * (time lt 95u)
+foreach vec $ib_vec $ib2_vec
+  let ib_r = $vec
+  let fin = fail
+  let peak = fail
+  let tpeak = fail
+  meas tran fin avg ib_r from=95u to=100u
+  meas tran peak max ib_r from=60u to=95u
+  meas tran tpeak max_at ib_r from=60u to=95u
+  if fin > 1u & peak > -1e29 & tpeak > -1e29
+    let above = ib_r gt 1.01*fin
+    let below = ib_r lt 0.99*fin
+    let late = window * (time ge tpeak)
+    let pair = late[1,npts-1] * late[0,npts-2]
+    let flips = (abs(above[1,npts-1] - above[0,npts-2]) + abs(below[1,npts-1] - below[0,npts-2])) * pair
+    let count = mean(flips)*length(flips)
+    let os = (peak/fin - 1)*100
+    let ts = vecmax(time * (above + below) * window) - 60u
+    if os > overshoot
+      let overshoot = os
+    end
+    if count > ringing
+      let ringing = count
+    end
+    if ts > settle
+      let settle = ts
+    end
+  else
+    let dead = 1
+  end
+end
+if dead > 0
+  let overshoot = fail
+end
+set r_overshoot = $&overshoot
+set r_ringing = $&ringing
+set r_settle = $&settle
+
+* a new tran makes a new plot: keep the results as variables
 set r_ib1 = $&ib1
 set r_su1 = $&su1
 set r_iben = $&iben
@@ -70,12 +114,12 @@ set r_idden = $&idden
 set r_ib3 = $&ib3
 set r_su3 = $&su3
 
-* ---- run 2: 1 ms ramp ----
+* 1 ms ramp
 alterparam tramp=1m
 alterparam ten_lo=2m
 alterparam ten_hi=3m
 reset
-save i(vdd) i(vdd2) $ib_vec $su_vec $ib2_vec $su2_vec
+save i(vidd1) i(vidd2) $ib_vec $su_vec $ib2_vec $su2_vec
 tran 100n 1.05m 0 1u uic
 let ib_t = ($ib_vec + $ib2_vec - abs($ib_vec - $ib2_vec))/2
 let su_t = (abs($su_vec) + abs($su2_vec) + abs(abs($su_vec) - abs($su2_vec)))/2
@@ -84,13 +128,18 @@ let su2 = fail
 meas tran ib2 avg ib_t from=1.04m to=1.05m
 meas tran su2 avg su_t from=1.04m to=1.05m
 
-* ---- figures ----
+* figures
 let ib1 = $r_ib1
 let su1 = $r_su1
 let iben = $r_iben
 let idden = $r_idden
 let ib3 = $r_ib3
 let su3 = $r_su3
+let overshoot = $r_overshoot
+let ringing = $r_ringing
+let settle = $r_settle
+* iref_ua is the least start, or 0 if a start ends at or under 1 uA or MSU still carries over
+* 1 % of I_B
 let ok = 1
 if ib1 > -1e29
   let fig = ib1*1e6
@@ -117,6 +166,12 @@ end
 if idden > -1e29
   let fig = idden*1e6
   echo "idd_en_low_ua = $&fig"
+end
+if overshoot > -1e29
+  let fig = settle*1e9
+  echo "ib_overshoot_pct = $&overshoot"
+  echo "ib_ringing_count = $&ringing"
+  echo "ib_settle_ns = $&fig"
 end
 if su1 > -1e29 & su2 > -1e29 & su3 > -1e29
   let sumax = abs(su1)
