@@ -12,7 +12,7 @@ SIM_BENCHES = ac loop slew step
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff layout baseline model clean
+.PHONY: sim test pytest signoff gds layout layout-png baseline model clean
 
 # The Python environment: the packages that the project imports, from PyPI.
 $(VENV)/.ready: requirements.txt
@@ -27,18 +27,28 @@ sim: $(VENV)/.ready
 pytest: $(VENV)/.ready
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/.ready
-	signoff run signoff/shrike.toml
+# every configuration in signoff/, but the limits that they include
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-# The test command: the tests, the whole sign-off, then the list of what is still open.
-test: pytest
-	signoff run signoff/shrike.toml
-	@echo "--- signoff/pending: open items ---"
-	@cat signoff/pending
+signoff: $(VENV)/.ready layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-layout: $(VENV)/.ready
+# the test command: pytest, the drawn core, the whole sign-off of each configuration, then what is
+# still open
+test: pytest layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending: open items ---"; cat signoff/pending; exit $$status
+
+# the core's GDS alone; make layout adds Magic's extraction and netgen's match
+gds: | $(VENV)/.ready
 	python3 layout/shrike_core.py build/gds/shrike_core.gds
+
+layout: gds
 	signoff extract signoff/shrike_core.toml shrike_core
+
+# the layout's picture in doc/, from the same script
+layout-png: gds
+	python3 layout/shrike_core.py build/gds/shrike_core.gds --png doc/shrike_core_layout.png
 
 baseline model:
 	@echo "make $@: not built yet; see signoff/pending" >&2

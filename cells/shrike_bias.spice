@@ -44,22 +44,23 @@ XMPEN PG EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMNEN ND ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
-* ~100 um of met1 at ~0.1 fF/um, pmos gates down to MN1, MSU and MPEN
-CWPG PG VSS 10f
+* 0.4 fF/um with the couplings to neighbouring wires, as on the drawn core's nets
+* ~100 um of met1, pmos gates down to MN1, MSU and MPEN
+CWPG PG VSS 40f
 * ~110 um of met1, MP2 drains down to the nmos gates and MNEN
-CWND ND VSS 11f
+CWND ND VSS 44f
 * ~60 um of met1, MP2 sources to the resistor
-CWRS RS VSS 6f
+CWRS RS VSS 24f
 * ~10 um of met1 at the fold
-CWRM RM VSS 1f
+CWRM RM VSS 4f
 * ~40 um of met1, MDP's drain past its 20 um gate to MDN and MSU
-CWS S VSS 4f
-* ~150 um of met2 at ~0.1 fF/um to MEN and MPB in the core
-CWIB IB VSS 15f
+CWS S VSS 16f
+* ~150 um of met2 to MEN and MPB in the core
+CWIB IB VSS 60f
 * ~250 um of met2 from the pin to the inverter, MSE, MPEN and the core's switches
-CWEN EN VSS 25f
+CWEN EN VSS 100f
 * ~250 um of met2 to MNEN and the core's pull-downs
-CWENB ENB VSS 25f
+CWENB ENB VSS 100f
 * The MP2 n-well (~300 um2 at ~0.12 fF/um2) loads RS as well, because the kit models no well
 * junction.
 CNWELL RS VSS 36f

@@ -9,10 +9,10 @@ XR1B R1M FB VSS sky130_fd_pr__res_high_po_0p69 l=41
 XR2A FB R2M VSS sky130_fd_pr__res_high_po_0p69 l=41
 XR2B R2M VSS VSS sky130_fd_pr__res_high_po_0p69 l=41
 
-* estimated wire loads, met1 at 0.1 fF/um
+* estimated wire loads, met1 at 0.4 fF/um with its couplings, as on the drawn core's nets
 * the tap FB runs about 80 um to the amplifier's INN; OUT about 50 um to R1
-CWFB FB VSS 8f
-CWOUT OUT VSS 5f
-CWR1M R1M VSS 2f
-CWR2M R2M VSS 2f
+CWFB FB VSS 32f
+CWOUT OUT VSS 20f
+CWR1M R1M VSS 8f
+CWR2M R2M VSS 8f
 .ends shrike_fb
