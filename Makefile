@@ -21,7 +21,7 @@ $(VENV)/.ready: requirements.txt
 	$(VENV)/bin/python3 -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
-sim: $(VENV)/.ready
+sim: $(VENV)/.ready gds
 	python3 -m shrike.sim --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(SIM_BENCHES)
 
 pytest: $(VENV)/.ready
