@@ -5,7 +5,8 @@
 *   T  = (Tv Ti - 1)/(Tv + Ti + 2).
 * A: follower, INP at 0.5 V (the row's loop). B: the whole circuit at gain 2 with shrike_fb, INP
 * at 0.40 V, the gain-2 step's end (design review R7, informational). C: the same at INP 0.15 V,
-* the step's start, for its low-frequency loop gain (design review R1, at least 40 dB).
+* the step's start, for its low-frequency loop gain (design review R1, at least 40 dB) and
+* its output's error against 0.3 V.
 * Writes loop.dat (A), loop_g2.dat (B); the post script takes UGB, PM and the fitted poles.
 * Nothing is written and no figure printed unless each amplifier is alive (I_B > 1 uA and OUT
 * within 20 mV of its target); a dead circuit leaves loop.dead instead, and the post prints no
@@ -51,6 +52,8 @@ let ibc = @m.xc.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
 let erra = abs(v(outa) - 0.5)
 let errb = abs(v(outb) - 0.8)
 let errc = abs(v(outc) - 0.3)
+let err_c_pct = 100*errc/0.3
+set err_c_pct_s = $&err_c_pct
 if iba > 1e-6 & ibb > 1e-6 & ibc > 1e-6 & erra < 0.02 & errb < 0.02 & errc < 0.02
   alter @VPA[acmag] = 1
   alter @VPB[acmag] = 1
@@ -78,6 +81,7 @@ if iba > 1e-6 & ibb > 1e-6 & ibc > 1e-6 & erra < 0.02 & errb < 0.02 & errc < 0.0
   let tc_db = db(tloop_c)
   meas ac m_tc find tc_db at=10
   echo "loop_gain_at_0p15_db = $&m_tc"
+  echo "gain2_error_at_0p15_pct = $err_c_pct_s"
   wrdata loop.dat re(tloop) im(tloop)
   wrdata loop_g2.dat re(tloop_g2) im(tloop_g2)
 else
