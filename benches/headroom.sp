@@ -10,7 +10,8 @@
 * (at least 0.1 V: R3, R4); stack_min_v = VDD - V(VZ) - |Vdsat(M9)| (R2, at least 0.1 V);
 * rzgm6_a, rzgm6_b = gm6/gds(Mz) at A and B, and rzgm6_err_pct, the deviation at A (the
 * unity-gain loop, where the pm row is judged) from the target 1 + (CL + C_X)/Cc + C_X CL/Cc^2
-* = 4.8, with C_X = 0.6 pF (Cgg of M6 and Mz's source side) from the tt operating point (R9).
+* = 4.41, with Cc = 1.09 pF and C_X = 0.6 pF (Cgg of M6 and Mz's source side) from the tt
+* operating point (R9).
 * At B the divider takes up to 13 % of I7 from M6 and OUT sits 0.3 V higher, so rzgm6_b is
 * printed beside it, not judged.
 * Then a follower DC sweep of INP from 0.05 V to 0.7 V (R1): inp_sat_low_v, the least INP at
@@ -111,7 +112,7 @@ let rza = @m.xa.xcore.x2.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xa.xcore.x2.xmz
 let rzb = @m.xb.xcore.x2.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xb.xcore.x2.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
 echo "rzgm6_a = $&rza"
 echo "rzgm6_b = $&rzb"
-let erz = abs(rza/4.8 - 1)*100
+let erz = abs(rza/4.41 - 1)*100
 echo "rzgm6_err_pct = $&erz"
 * R1: the follower swept
 save outa inpa @m.xa.xcore.x1.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xa.xcore.x1.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]

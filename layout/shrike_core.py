@@ -15,15 +15,15 @@ DEVICES = [
     ("M5",    "pfet_01v8",     80,    2,     4,       "TAIL", "PB",   "VDD",  "VDD"),
     ("M1",    "pfet_01v8_lvt", 40,    2,     8,       "D1",   "INN",  "TAIL", "VDD"),
     ("M2",    "pfet_01v8_lvt", 40,    2,     8,       "X",    "INP",  "TAIL", "VDD"),
-    ("M3",    "nfet_01v8_lvt", 23.2, 2.5,     8,       "D1",   "D1",   "VSS",  "VSS"),
-    ("M4",    "nfet_01v8_lvt", 23.2, 2.5,     8,       "X",    "D1",   "VSS",  "VSS"),
+    ("M3",    "nfet_01v8_lvt", 23.2,  2.5,   8,       "D1",   "D1",   "VSS",  "VSS"),
+    ("M4",    "nfet_01v8_lvt", 23.2,  2.5,   8,       "X",    "D1",   "VSS",  "VSS"),
     ("MEN",   "nfet_01v8",     2,     0.15,  1,       "PB",   "EN",   "IB",   "VSS"),
     ("MPBU",  "pfet_01v8",     1,     0.15,  1,       "PB",   "EN",   "VDD",  "VDD"),
     ("MD1D",  "nfet_01v8",     1,     0.15,  1,       "D1",   "ENB",  "VSS",  "VSS"),
     ("MXD",   "nfet_01v8",     1,     0.15,  1,       "X",    "ENB",  "VSS",  "VSS"),
     ("M7",    "pfet_01v8",     480,   2,     24,      "OUT",  "PB",   "VDD",  "VDD"),
     ("M6",    "nfet_01v8_lvt", 150,   0.8,   24,      "OUT",  "X",    "VSS",  "VSS"),
-    ("MZ",    "nfet_01v8_lvt", 30.5,  0.8,   4,       "Y",    "VZ",   "X",    "X"),
+    ("MZ",    "nfet_01v8_lvt", 33.2,  0.8,   4,       "Y",    "VZ",   "X",    "X"),
     ("MOD",   "nfet_01v8",     1,     0.15,  1,       "OUT",  "ENB",  "VSS",  "VSS"),
     ("M9",    "pfet_01v8",     40,    2,     2,       "VZ",   "PB",   "VDD",  "VDD"),
     ("MZR",   "nfet_01v8_lvt", 12.5,  0.8,   2,       "VZ",   "VZ",   "R",    "R"),
@@ -34,7 +34,7 @@ DEVICES = [
 ]
 
 # Cc: cap_mim_m3_1, top plate (capm, met4) first
-CAPACITOR = ("XCC", "cap_mim_m3_1", 22.2, 22.2, "OUT", "Y")
+CAPACITOR = ("XCC", "cap_mim_m3_1", 23.3, 23.3, "OUT", "Y")
 
 # fingers on one diffusion, left to right, neighbours sharing a source or drain strip
 PMOS_ROWS = [
