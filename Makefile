@@ -1,6 +1,6 @@
-# shrike-amp: make targets. Run from the project's root.
-#   make sim [CORNER=tt] [VDD=1.8] [TEMP=27]   the ac, loop, slew and step benches through signoff
-#   make test                                   pytest, the whole sign-off run, the pending list
+# make sim [CORNER=tt] [VDD=1.8] [TEMP=27]   the ac, loop, slew and step benches, core extracted
+# make layout                                 the core's GDS, Magic extraction, netgen LVS
+# make test                                   pytest, the layout, every sign-off configuration
 # CORNER is a corner of the limits (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process
 # (tt, ss, ff, sf, fs; res and cap typical, 1.8 V and 27 C unless VDD and TEMP are given).
 

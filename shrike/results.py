@@ -43,8 +43,17 @@ def read_values(path: str | Path) -> dict[str, list[tuple[str, float, str]]]:
     return values
 
 
-def table(values: dict, specs: list[dict]) -> str:
-    lines = ["| row | limit | tt | worst (corner) | status |", "|---|---|---|---|---|"]
+def core_view(config: str = "signoff/shrike.toml") -> str:
+    """'extracted' when the configuration gives shrike_core a layout, else 'schematic'."""
+    with open(config, "rb") as fh:
+        cells = tomllib.load(fh).get("cell", [])
+    drawn = any(c.get("name") == "shrike_core" and c.get("layout") for c in cells)
+    return "extracted" if drawn else "schematic"
+
+
+def table(values: dict, specs: list[dict], core: str = "schematic") -> str:
+    lines = ["| row | limit | tt | worst (corner) | status | core |",
+             "|---|---|---|---|---|---|"]
     for s in specs:
         name, unit = s["name"], s.get("unit", "")
         lo, hi = s.get("min"), s.get("max")
@@ -56,7 +65,7 @@ def table(values: dict, specs: list[dict]) -> str:
         kind = " (stretch)" if s.get("stretch") else ""
         got = values.get(name, [])
         if not got:
-            lines.append(f"| {name}{kind} | {limit} | | | not measured |")
+            lines.append(f"| {name}{kind} | {limit} | | | not measured | |")
             continue
         tt = next((f"{v:.4g}" for c, v, _ in got if c == "tt"), "")
 
@@ -65,9 +74,9 @@ def table(values: dict, specs: list[dict]) -> str:
                        hi - v if hi is not None else float("inf"))
         corner, worst, netlist = min(got, key=lambda g: margin(g[1]))
         met = all(margin(v) >= 0 for _, v, _ in got)
-        status = ("met" if met else "missed") + f" on the {netlist}"
+        status = "met" if met else "missed"
         lines.append(f"| {name}{kind} | {limit} | {tt} | {worst:.4g} ({corner}) "
-                     f"| {status} |")
+                     f"| {status} | {core if netlist == 'schematic' else netlist} |")
     return "\n".join(lines) + "\n"
 
 
@@ -77,7 +86,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--readme", default="")
     args = ap.parse_args(argv)
     try:
-        text = table(read_values(args.values), rows())
+        text = table(read_values(args.values), rows(), core_view())
     except (OSError, ValueError) as exc:
         print(f"shrike.results: {exc}", file=sys.stderr)
         return 1
