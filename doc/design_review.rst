@@ -1,35 +1,287 @@
-# shrike-amp: the project's review table
+shrike-amp: design review
+=========================
 
-Each finding of the design review of the plan (R1 to R14) and each case of the second review of
-the plan, with the test or run that covers it and what it showed. "The CI run" is the whole
-sign-off run of `.ci/run` (`make test`) on commit b13771d: its figures are in
-build/signoff/shrike/spec/values.csv and each bench's run.log under build/signoff/shrike/spec/.
-Every figure here is on the schematic; nothing is drawn or extracted yet. Rows of the project's
-own configuration (signoff/shrike.toml) are stretch rows: printed at every corner, gating
-nothing; a miss stands in signoff/pending.
+The design reviews of shrike-amp found the faults below, each with a failing case that could be
+shown. Each row gives the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it with what that run showed. "The CI run" is the whole run of
+``.ci/run`` (``make test``) on commit 37b3a97: figures of the rows of signoff/shrike.toml are on
+the extracted core with the reference and the divider on their schematics; those of
+signoff/shrike_margins.toml are on the schematic; those of signoff/shrike_cross.toml on the
+extracted core. Severity is high where a row of the specification or the circuit's function
+fails, medium where a margin or a figure's accuracy is lost, and low where only a document or a
+procedure is wrong.
 
-## Design review of the plan
+Review of the plan
+------------------
 
-| id | finding | test or run that covers it | what it showed (the CI run) |
-|---|---|---|---|
-| R1 | the input pair cannot reach the benches' common mode | headroom bench, follower DC sweep of INP from 0.05 to 0.7 V at the five corners, printing Vds - Vdsat of M1, M2 and M5 and abs(V(OUT) - V(INP)): rows input_range_low and input_range_high; loop bench, loop gain at gain 2 with INP 0.15 V: row low_end_loop_gain | pair saturated from 0.22 V (ff_hot) to 0.63 V (ss_cold) at worst; follower error under 1.4 mV from 0.15 to 0.6 V; loop gain at INP 0.15 V 46.6 dB at worst (ss_hot). Met only after the pair's n-well was moved from the tail to VDD (docs/failures.md, failure 3), a change from the plan's device types |
-| R2 | the replica stack does not fit at 1.62 V | headroom bench: stack_min_v = VDD - V(VZ) - Vsd,sat(M9), row replica_stack; the Vds - Vdsat of M9, Mzr and M6r at every point | 0.22 V at ss_hot, 0.31 V at ss_cold; M9, Mzr and M6r saturated at every corner |
-| R3 | headroom was checked at one corner | headroom bench at the five corners: Vds - Vdsat of every device of the signal path, the replica and the reference's branches at the benches' levels (follower at 0.5 V; gain 2 at INP 0.40 V; pair and tail at INP 0.25 and 0.6 V), row headroom (at least 0.1 V) | 0.126 V at worst (ss_cold). The figures come from one headroom bench that takes the operating points of the other benches' levels, not from each bench: device probes work on the schematic only, so the row benches stay free of them for the extracted core |
-| R4 | DC gain and M6 saturation at the high-current hot corner | ac bench, row dc_gain at every corner; headroom bench, M6's Vds - Vdsat | 76.0 dB at ss_hot (the plan's 68 dB floor held); at ss_hot M6 has 0.31 V over its Vdsat with OUT at 0.5 V and 0.11 V with OUT at 0.3 V (the gain-2 step's start), so its Vdsat is under 0.19 V, within the plan's 0.25 V. Not yet covered: the datasheet's gain at OUT 0.3 V at ss_hot (the datasheet is not built) |
-| R5 | a dead circuit passes every row with only a maximum | every bench prints its figure only when the circuit is alive (I_B > 1 uA, OUT within 20 mV of its target); the step and loop decks leave a .dead file and their posts print no figure; planted faults ref_off_supply, ref_off_settling and ref_off_offset (the reference held off) must fail spec:supply_current, spec:settling and spec:offset_sigma; pytest: the extractors raise on a flat and a clipped trace (tests/test_extract.py) | faults check: all three caught; pytest passed |
-| R6 | the 0.1 % band equals ngspice's default accuracy | slew and step benches at reltol 1e-5, vntol 1e-7, at most 0.5 ns a step; the step bench runs the step again at half the step and a tenth of reltol, row settle_accuracy (at most 1 %), at all five corners; pytest of a known-tau exponential with and without 0.02 % noise | settle_ns moves by 0.08 % at most (ff_hot); pytest passed |
-| R7 | the divider fights the input capacitance and the second stage | loop bench, the whole circuit at gain 2 (shrike_fb, R1 + R2 about 81 kohm), row pm_gain2 at the five corners | 59.5 deg at worst (ss_hot) |
-| R8 | the zero target left out C_X and the MIM corner | R_Z gm6 target 4.8 from 1 + (CL + C_X)/Cc + C_X CL/Cc^2 with C_X = 0.6 pF from the tt operating point (cells/shrike_stage2.spice); the loop bench's post prints fitted p2, z and p3 beside pm_deg at the five corners | fitted poles printed in each loop run.log. Not yet covered: make baseline (not built; in signoff/pending) |
-| R9 | square-law tracking fails out of strong inversion | Mzr and M6r at M6's current density (cells/shrike_replica.spice); headroom bench, gm6/gds(Mz) at the five corners, row rz_tracking (within 10 % of 4.8, in the unity-gain loop) | 1.2 % (tt) to 8.6 % (ss_cold) in the unity-gain loop. At gain 2 with the divider (OUT 0.8 V, I_FB taken from M6) gm6/gds(Mz) falls to 3.56 at ss_cold, 26 % under the target: not met there, listed in signoff/pending (rz_tracking_gain2) |
-| R10 | the disabled state was not off | start-up bench's EN-low window, two amplifiers on their own supplies with INP at 0.2 V and 0.6 V: I_B and the greater I(VDD) | I(VDD) 0.0064 uA at most (ff_hot), against 1 uA; I_B 0.00017 uA at most (ff_hot), against 0.1 uA |
-| R11 | the start-up row judged one start, and not EN tied high | start-up bench: 10 us and 1 ms ramps with EN tied to VDD, the EN-low window, the restart; iref_ua the least start, 0 while the start-up still conducts over 1 % of I_B; planted fault no_startup (the start-up device cut out) must fail spec:startup | iref_ua 6.50 uA at worst (ss_cold); start-up current 3.4e-5 uA at most once running; the fault was caught |
-| R12 | the five corners paired slow FETs with high resistors | the limits' corners, as re-paired (every row at all five) | every row judged at the five corners. Not yet covered: the datasheet's PVT grid over tt/ss/ff/sf/fs and both passive corners (not built; in signoff/pending) |
-| R13 | the model was fitted without the divider | the model row | not yet covered: the model is not built (signoff/pending, shrike:spec:model_settling) |
-| R14 | make targets' arguments were loose | pytest tests/test_corners.py: a limits corner, a bare process with and without VDD and TEMP, an unknown name and a non-numeric VDD refused; `make sim CORNER=bogus` exits 2 with the valid names | pytest passed |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
 
-## Second review of the plan
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - R1
+     - The input pair cannot reach the benches' common mode: at ss_cold a pfet_01v8 pair leaves
+       the tail M5 under 50 mV at INP 0.4 V.
+     - high
+     - M1/M2 pfet_01v8_lvt with the n-well on VDD (the plan had it on the tail), NMOS lvt so
+       that X follows Vgs6; unity benches at 0.5 V, slew plateaus 0.2 and 0.6 V.
+     - Headroom bench (shrike_margins.toml), follower sweep of INP 0.05 to 0.7 V: pair saturated
+       from 0.135 V (ff_hot) up to 0.65 V (ss_cold) at worst over the five corners (rows
+       input_range_low, input_range_high); loop bench, loop gain at gain 2 with INP 0.15 V at
+       least 54.1 dB (row low_end_loop_gain) and the gain-2 output within
+       0.11 % of 0.3 V (row low_end_gain_error).
+   * - R2
+     - The replica stack does not fit at 1.62 V (ss_cold and ss_hot with nfet_01v8).
+     - high
+     - lvt for M6, M6r, Mz, Mzr; Mz and Mzr in isolated p-wells on their sources; M9 at the
+       PMOS sources' low density.
+     - Headroom bench: VDD - V(VZ) - Vsd,sat(M9) at least 0.40 V at the five corners and
+       0.34 V at the crossings (rows replica_stack and x_replica_stack).
+   * - R3
+     - Headroom was checked at one corner.
+     - medium
+     - Every Vds - Vdsat at every corner, from the benches' own levels.
+     - Headroom bench: least Vds - Vdsat 0.142 V over the five corners (row headroom).
+   * - R4
+     - DC gain and M6's saturation at the high-current hot corner.
+     - high
+     - 80 dB aimed at tt, M6 Vdsat at most 0.25 V at ss_hot.
+     - ac bench: 72.6 dB at worst (row dc_gain). Not covered yet: the datasheet's gain at
+       OUT 0.3 V at ss_hot (the datasheet is not built; signoff/pending).
+   * - R5
+     - A dead circuit passes every row that has only a maximum.
+     - high
+     - Every bench prints its figure only while the circuit is alive; the extractors raise on
+       flat, clipped or non-finite traces.
+     - Planted faults ref_off_supply, ref_off_settling and ref_off_offset (reference held off)
+       caught; pytest of a flat and a clipped trace passed.
+   * - R6
+     - The 0.1 % band equals ngspice's default accuracy.
+     - medium
+     - reltol 1e-5, vntol 1e-7, 0.5 ns steps, the step run again at half the step.
+     - Row settle_accuracy: settle_ns moves by 0.015 % at most.
+   * - R7
+     - The divider fights the input capacitance and the second stage.
+     - medium
+     - I7 120 uA, R1 + R2 80 kohm.
+     - Loop bench at gain 2 with shrike_fb: PM 61.8 deg at worst (row pm_gain2).
+   * - R8
+     - The zero's target left out C_X and the MIM corner.
+     - medium
+     - Target 1 + (CL + C_X)/Cc + C_X CL/Cc^2, now 4.41 with Cc 1.09 pF.
+     - Loop bench prints fitted p2, z and p3 at every corner. Not covered yet: make baseline
+       (signoff/pending).
+   * - R9
+     - Square-law tracking fails out of strong inversion.
+     - medium
+     - Mzr and M6r at M6's current density.
+     - Rows rz_tracking and x_rz_tracking: gm6/gds(Mz) within 8.3 % of 4.41 over the five
+       corners and the crossings. At gain 2 it falls 29 % under at ss_cold: listed in signoff/pending
+       (rz_tracking_gain2).
+   * - R10
+     - The disabled state was not off.
+     - high
+     - X, D1, VZ and OUT pulled down, PB up, the start-up cut by EN.
+     - Start-up bench, EN-low window: I(VDD) 0.0023 uA at most, against 1 uA.
+   * - R11
+     - The start-up row judged one start, and not EN tied high.
+     - high
+     - 10 us and 1 ms ramps with EN tied to VDD, an EN-low window and a restart; iref_ua the
+       least start.
+     - Row startup: 6.50 uA at worst; planted fault no_startup caught.
+   * - R12
+     - The five corners paired slow FETs with high resistors.
+     - medium
+     - Corners re-paired for the row each stresses most.
+     - Every row at the limits' five corners. Not covered yet: the datasheet's PVT grid
+       (signoff/pending).
+   * - R13
+     - The model was fitted without the divider.
+     - medium
+     - Fit with shrike_fb as the load.
+     - Not covered yet: the model is not built (signoff/pending, model_settling).
+   * - R14
+     - make targets' arguments were loose.
+     - low
+     - CORNER is a limits corner or a bare process; unknown names refused.
+     - pytest of the argument parsing passed.
 
-| case | finding | test or run that covers it | status |
-|---|---|---|---|
-| 1 | a dead offset bench passes the offset row, since equal failure values have zero sigma | the offset bench prints no vos_mv when a sample is dead, so the row is not measured and fails; planted fault offset_en_low (the offset deck alone leaves EN low) must fail spec:offset_sigma | fixed: the fault was caught in the CI run |
-| 2 | a model with a constant beta leaves out the pole of R1 and R2 with C_INN, and cannot meet the 15 % settling row | the model's rule, written into its pending row: fit two poles and the zero to the gain-2 loop gain measured with the divider driving the real INN, multiply by GAIN for A(s), keep beta = 1/GAIN | not built yet: the model comes after the layout (signoff/pending) |
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - 1
+     - A dead offset bench passes the offset row, since equal failure values have zero sigma.
+     - high
+     - The offset bench prints no figure for a dead sample.
+     - Planted fault offset_en_low caught.
+   * - 2
+     - A model with a constant beta leaves out the pole of R1 || R2 with C_INN.
+     - high
+     - Fit the gain-2 loop gain with the divider driving the real INN; A(s) is GAIN times it.
+     - Not covered yet: the model is not built (signoff/pending).
+
+Review of the plan for the layout and model work
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - L1
+     - CI would not build the layout nor run every configuration.
+     - high
+     - make test runs make layout, then ``signoff run`` on each configuration in signoff/.
+     - The CI run: four configurations, the layout built from source.
+   * - L2
+     - The headroom bench stops measuring on the extracted core.
+     - high
+     - The headroom rows moved to shrike_margins.toml, which keeps the core on its schematic.
+     - The CI run of shrike_margins.toml: every five-corner row measured and met.
+   * - L3
+     - The model's fault would change nothing that is simulated.
+     - medium
+     - The fault patches the layout script or a schematic block, with a project row on a model
+       figure.
+     - Not covered yet: comes with the model (signoff/pending, model_fault).
+   * - L4
+     - The project judges the rows itself in shrike/results.py.
+     - medium
+     - Take each row's status from signoff's report.
+     - Not covered yet: the README's table is still written by shrike/results.py.
+   * - L5
+     - Test inputs have no tests/cases/.
+     - low
+     - Planted fault patches moved to tests/cases/.
+     - tests/cases/ holds the five patches.
+
+Repairs after the first cut
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - W1
+     - No schematic carried wire loads.
+     - medium
+     - Estimated loads on the core (until drawn), the reference and the divider. The core's
+       estimate was 4 to 20 times under the extraction, so the others now use 0.4 fF/um.
+     - shrike-amp: design failures, section 11.
+   * - W2
+     - Every bench drove INP and EN from an ideal source.
+     - medium
+     - 2 kohm at INP, 5 kohm at EN, 1 ns edges; EN from a kit inverter in the start-up bench.
+     - Every bench of the CI run.
+   * - W3
+     - The review table was in another folder and format.
+     - low
+     - This table.
+     - This document.
+   * - W4
+     - Pending lacked the faults not built yet.
+     - low
+     - model_fault added; the layout fault is built.
+     - signoff/pending in the CI run.
+   * - W5
+     - The reference's loop stability was not shown.
+     - high
+     - I_B's crossings of its final value after the EN-high restart, as row reference_ringing.
+     - Row reference_ringing: 1 crossing at every corner and crossing, a settle
+       with no ringing.
+   * - W6
+     - CI ran shrike.toml alone.
+     - high
+     - make test runs every configuration.
+     - The CI run.
+   * - W7
+     - Test inputs had no tests/cases/.
+     - low
+     - As L5.
+     - As L5.
+   * - X1
+     - fs, 1.62 V, 125 C, res and cap low: loop gain 20.6 dB at INP 0.15 V, the gain-2 output
+       0.289 V against 0.300 V, M2 -0.068 V over Vdsat.
+     - high
+     - M6 at L 0.8 with W/L 187, the replica at its density, the mirror balanced on the drawn
+       core (design failures, section 8).
+     - shrike_cross.toml: gain-2 output within 0.34 % of 0.3 V (row
+       x_low_end_gain_error, met); loop gain 34.0 dB against 40 and the pair
+       saturated only from 0.35 V, still missed (signoff/pending).
+   * - X2
+     - sf and ss at 1.62 V, -40 C: the tail's margin at INP 0.6 V.
+     - medium
+     - The mirror and M6 changes of X1 raised it.
+     - Row x_input_range_high: 0.60 V at worst, met.
+   * - X3
+     - Every other crossing: stability, settling and start-up.
+     - high
+     - None needed.
+     - shrike_cross.toml: PM 67.7 deg, UGB 10.9 MHz, settling 127 ns and start-up
+       6.43 uA at worst over the thirteen crossings.
+   * - S1
+     - PM spread 12.4 deg against the stretch target of 8.
+     - low
+     - M6 at L 0.8, Cc 1.09 pF (design failures, section 9).
+     - The CI run: 7.6 deg.
+   * - S2
+     - Noise 33.5 nV/rtHz at ff_hot against the stretch target of 30.
+     - low
+     - None: three attempts (design failures, section 10).
+     - The CI run: 38.9 nV/rtHz at ff_hot; in signoff/pending.
+
+The drawn core
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - D1
+     - Every row must hold on the extracted core.
+     - high
+     - shrike_core gets its layout and parasitics "c" in shrike.toml and shrike_cross.toml.
+     - The CI run: every binding row but model_settling met at the five corners.
+   * - D2
+     - The extracted core found dead at the fs crossing (gain-2 output 21.6 mV off).
+     - high
+     - Mirror resized on the extracted core until D1 sits on X there.
+     - Row x_low_end_gain_error (X1).
+   * - D3
+     - A layout slip (an isolated p-well tapped to its device's drain) must be caught.
+     - high
+     - Planted fault layout_nulling_tap, built by make gds (design failures, section 12).
+     - The CI run of shrike_core.toml: caught by lvs.
+   * - D4
+     - The row on the core alone cannot count in a kind analog configuration while the
+       reference stays a schematic.
+     - low
+     - None in the design; a pending row starting with 'tool:'.
+     - Row core_gain: 72.9 dB at worst, printed by the CI run of shrike_core.toml.

@@ -2,8 +2,9 @@
 
 Each failure met while designing, with its cause and its fix. "Seen" figures come from
 `signoff sim` runs of one bench at one corner on the schematic of the time (or from a bench with
-an ideal bias current, before the reference existed, where said so); "the CI run" is the whole
-sign-off run of `.ci/run` on commit b13771d.
+an ideal bias current, before the reference existed, where said so). In sections 1 to 7 "the CI
+run" is the whole sign-off run of `.ci/run` on commit b13771d; from section 8 on it is the run
+named in the section. Section 8 onward runs the core extracted where it says so.
 
 ## 1. Offset sigma 2.9 to 3.0 mV against a 3 mV limit
 
@@ -70,3 +71,127 @@ sign-off run of `.ci/run` on commit b13771d.
   every node had settled.
 - Cause: the trapezoidal rule leaves capacitor currents ringing from point to point.
 - Fix: the start-up bench integrates with Gear.
+
+## 8. The input pair at fs, 125 C and 1.62 V
+
+- Seen: `signoff sim` of the loop, step and headroom benches at thirteen crossings of the
+  specification's ranges (a configuration under build/ that added the crossings to the limits'
+  corners), on the schematic of commit ea3c9a4. At fs, 1.62 V, 125 C with res and cap low the
+  loop gain at gain 2 with INP 0.15 V was 20.6 dB, the gain-2 output 0.289 V against 0.300 V,
+  M2 had -0.068 V over Vdsat in the follower, and the pair was saturated by 0.1 V only from INP
+  0.455 V. The same at 1.98 V: 25.9 dB, 0.39 V. At ff, 1.62 V, 125 C, res and cap low: 33 dB.
+- Cause: M2 stays saturated while INP >= V(X) - |Vtp| + Vdsat, and V(X) = Vgs6. At fs the lvt
+  PMOS threshold is at its lowest and its body effect is smallest at 1.62 V, while the slow lvt
+  NMOS gives the highest Vgs6.
+- Attempts, each on the schematic of commit ea3c9a4 with the sizes changed (`signoff sim` of
+  loop and headroom at the five corners and the crossing):
+  1. Pair in stronger inversion (W/L 20/4 and 10/8): V(X) - |Vtp| does not move; UGB and the top
+     of the input range were lost.
+  2. M6 wider at the same L (144/1.5): Vgs6 falls, but C_X doubles and PM fell to 53.7 deg.
+  3. M6 at shorter L and higher W/L at about the same gate area, with the mirror and replica at
+     its current density: at the crossing, 108/1 gave the pair saturated from 0.38 V; 150/0.8
+     gave 0.345 V and 36.8 dB; 200/0.8 gave 0.32 V and 39.2 dB; 240/0.8 (commit 9d6f67d) gave
+     40.6 dB but PM 59.9 deg at ss_hot, too little left for extraction (this one on the schematic
+     of commit 484184d with M6, the mirror, the replica and Mz resized).
+  4. The extracted core of commit 7153f74 (M6 150/0.8, mirror 31/2 at M6's density) was found
+     dead at this crossing in the CI run of that commit: the gain-2 output erred by 21.6 mV, more
+     than the loop bench's 20 mV alive band. With the pair out of saturation, any difference
+     between X and D1 becomes input offset. There it was 33 mV, since M6 and the mirror, at equal
+     current density, differ in L. The mirror was
+     resized on the extracted core until D1 sat on X at the crossing: 24/3 gave D1 - X = +8.7 mV,
+     29.6/3 gave -11.5 mV, 23.2/2.5 (commit 902cfc2) gave +0.4 mV.
+- Fix: M6 150/0.8 (W/L 187), the replica at its density (12.5/0.8), the mirror 23.2/2.5. On the
+  extracted core at the crossing the gain-2 output errs by 0.11 % at INP 0.15 V (row
+  x_low_end_gain_error), against 3.7 % before.
+- Not mended: the loop gain there is 34.1 dB against the 40 dB of row x_low_end_loop_gain, and
+  the pair is saturated by 0.1 V only from 0.35 V (x_input_range_low). Vgs6 is in weak inversion
+  already (gm/Id 19 at tt), where each doubling of W/L lowers it by about 25 mV at 125 C while
+  C_X doubles; only a lower-threshold second-stage device or a level shift between X and M6
+  would move it, and neither is in this design. Both rows stand in signoff/pending.
+
+## 9. Phase-margin spread over the stretch target
+
+- Seen: 12.4 deg (60.5 deg at ss_hot to 72.9 deg at ff_hot), the CI run of commit b13771d,
+  against the stretch target of 8 deg.
+- Cause: PM falls about 1 deg for each MHz of UGB. The non-dominant poles stay near 60 MHz at
+  every corner while UGB, about gm1/Cc with the current following 1/R, moves 1.7 times.
+- Attempts, on the schematic of commit ea3c9a4 with the sizes changed, loop at the five corners:
+  1. M6 at shorter L and higher W/L (section 8, attempt 3): the first non-dominant pole rises
+     with gm6/C_X. 108/1: 8.8 deg; 96/1: 8.7 deg; 150/0.8: 8.1 deg.
+  2. The mirror at L 4 (36/4, with M6 108/1): PM 59 to 67 deg; its larger gate lowered the
+     mirror pole.
+  3. Tail current and Cc scaled together, on the schematic with M6 at 150/0.8 (as in commit
+     484184d): 30 uA with 1.5 pF gave 6.9 deg, 25 uA with 1.25 pF
+     7.5 deg, 40 uA with 2 pF 6.2 deg, but the tail's margin at INP 0.6 V fell to 0.585 to 0.615
+     V at ss_cold, a row of its own (input_range_high).
+  4. On the extracted core (commits 902cfc2 and d651d5a): 8.2 deg with Cc 1 pF; 7.7 deg with
+     Cc 1.09 pF and Mz 33.2/0.8 for the new zero target of 4.41.
+- Fix: Cc 1.09 pF, Mz 33.2/0.8. Figures in the README's results, from the CI run.
+
+## 10. Input noise over the stretch target
+
+- Seen: 33.5 nV/rtHz at ff_hot in the CI run of commit b13771d; 38.2 nV/rtHz after the change of
+  section 8 (schematic), 38.9 nV/rtHz on the extracted core (commit d651d5a).
+- Cause: .noise's contributions at ff_hot: M3 and M4 70 %, M1 and M2 29 %. The mirror at
+  its low Vgs runs near weak inversion, where gm3 is about 1.5 gm1.
+- Attempts, on the schematic with M6 at 150/0.8 (as in commit 484184d) and the sizes changed,
+  noise at the five corners:
+  1. Mirror at lower W/L (16/4): 34.7 nV/rtHz, but D1 rises and PM spread grows to 9 deg.
+  2. Tail current and Cc doubled (40 uA, 2 pF): 33.4 nV/rtHz; 30 uA and 1.5 pF: 35.1; the tail
+     loses its margin (section 9, attempt 3).
+  3. Pair 50/2 with 25 uA and Cc 1.25 pF: 34.1 nV/rtHz.
+- Not mended: input noise goes as the root of (1 + gm3/gm1)/gm1. Reaching 30 nV/rtHz needs gm1
+  about 1.6 times higher, that is about twice the pair current with twice Cc, and a tail wide
+  enough to keep its margin at INP 0.6 V. The row is a stretch row; its miss stands in
+  signoff/pending.
+
+## 11. Estimated wire loads against the extraction
+
+- Seen: the core's estimated wire loads (commit 9d6f67d), 0.1 fF/um of met1 to substrate,
+  against the extracted netlist of commit d651d5a (every capacitor on the net, couplings
+  included):
+
+  | net | estimate (fF) | extracted (fF) |
+  |---|---|---|
+  | PB | 20 | 161 |
+  | OUT | 15 | 155 |
+  | X | 15 | 83 |
+  | D1 | 3 | 59 |
+  | TAIL | 3 | 57 |
+  | Y | 14 | 53 |
+  | VZ | 6 | 38 |
+  | INP, INN | 5 each | 24 each |
+
+- Cause: the estimate left out the coupling to neighbouring wires and the vertical met2 buses
+  that run the height of the core, and each device's gate and diffusion wiring.
+- Fix: the core's estimates are gone with its drawing. The reference's and the divider's stay,
+  now at 0.4 fF/um, the density that the drawn core shows.
+
+## 12. The layout fault could not be built by make layout
+
+- Seen: with build = "make layout", signoff reported the planted layout fault's build as failed,
+  which it counts as no catch.
+- Cause: make layout runs `signoff extract`, whose netgen match stops on the planted mismatch
+  before signoff's lvs check can judge it.
+- Fix: make gds draws the GDS alone and make layout adds the extraction; the fault's build is
+  make gds, and lvs catches it.
+
+## 13. What the extraction moved
+
+Not a failure: the rows of signoff/shrike.toml at the five corners, on the schematic core
+without wire loads (`signoff sim ... --schematic` on commit 37b3a97) against the extracted core
+(the CI run of commit 37b3a97). The extraction adds 887 fF of wiring to the core, most of it on
+PB, OUT, X and the pair's tail (section 11).
+
+| row | schematic, worst | extracted, worst |
+|---|---|---|
+| dc_gain | 72.60 dB (ff_hot) | 72.59 dB (ff_hot) |
+| ugb | 12.30 MHz (ss_cold) | 11.75 MHz (ss_cold) |
+| pm | 68.13 to 76.20 deg | 67.86 to 75.50 deg |
+| pm_gain2 | 62.85 deg (ss_hot) | 61.79 deg (ss_hot) |
+| slew_rise | 8.41 V/us (ss_cold) | 7.85 V/us (ss_cold) |
+| slew_fall | 8.80 V/us (ss_cold) | 8.59 V/us (ss_cold) |
+| settling | 109.0 ns (ss_cold) | 122.9 ns (ff_hot) |
+
+Every row holds on the extracted core; the phase-margin spread is 8.1 deg on the schematic and
+7.6 deg extracted.
