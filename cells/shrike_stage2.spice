@@ -18,7 +18,7 @@ XCC OUT Y sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 * R_Z gm6 = (W/L)6/(n (W/L)z) = 187.5/41.5 over n, near 4.41 at every corner, where the zero
 * sits on the output pole: 1 + (CL + C_X)/Cc + C_X CL/Cc^2 with C_X 0.6 pF. Body on X, its
 * source, in an isolated p-well, as Mzr has its body on its source.
-XMZ Y VZ X X sky130_fd_pr__nfet_01v8_lvt w=33.2 l=0.8 ad=9.628 as=9.628 pd=66.98 ps=66.98 nf=4
+XMZ Y VZ X X sky130_fd_pr__nfet_01v8_lvt w=33.2 l=0.8 ad=9.628 as=9.628 pd=66.98 ps=66.98 nf=8
 
 * OUT to VSS when disabled
 XMOD OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

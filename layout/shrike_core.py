@@ -23,10 +23,10 @@ DEVICES = [
     ("MXD",   "nfet_01v8",     1,     0.15,  1,       "X",    "ENB",  "VSS",  "VSS"),
     ("M7",    "pfet_01v8",     480,   2,     24,      "OUT",  "PB",   "VDD",  "VDD"),
     ("M6",    "nfet_01v8_lvt", 150,   0.8,   24,      "OUT",  "X",    "VSS",  "VSS"),
-    ("MZ",    "nfet_01v8_lvt", 33.2,  0.8,   4,       "Y",    "VZ",   "X",    "X"),
+    ("MZ",    "nfet_01v8_lvt", 33.2,  0.8,   8,       "Y",    "VZ",   "X",    "X"),
     ("MOD",   "nfet_01v8",     1,     0.15,  1,       "OUT",  "ENB",  "VSS",  "VSS"),
     ("M9",    "pfet_01v8",     40,    2,     2,       "VZ",   "PB",   "VDD",  "VDD"),
-    ("MZR",   "nfet_01v8_lvt", 12.5,  0.8,   2,       "VZ",   "VZ",   "R",    "R"),
+    ("MZR",   "nfet_01v8_lvt", 12.45, 0.8,   3,       "VZ",   "VZ",   "R",    "R"),
     ("M6R",   "nfet_01v8_lvt", 12.5,  0.8,   2,       "R",    "R",    "VSS",  "VSS"),
     ("MZD",   "nfet_01v8",     1,     0.15,  1,       "VZ",   "ENB",  "VSS",  "VSS"),
     # pair dummies: every terminal on VDD, so lvs drops them
@@ -49,8 +49,8 @@ MIRROR_ROW = [[("M3", 2), ("M4", 4), ("M3", 4), ("M4", 4), ("M3", 2)]]
 STAGE_ROW = [[("M6", 24), ("M6R", 2)]]
 SWITCH_ROW = [[("MEN", 1)], [("MD1D", 1), ("MXD", 1)], [("MOD", 1), ("MZD", 1)]]
 PSWITCH_ROW = [[("MPBU", 1)]]
-NULLING_ROW = [[("MZ", 4)]]
-REPLICA_ROW = [[("MZR", 2)]]
+NULLING_ROW = [[("MZ", 8)]]
+REPLICA_ROW = [[("MZR", 3)]]
 
 LAYERS = {
     "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),

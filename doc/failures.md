@@ -93,8 +93,8 @@ named in the section. Section 8 onward runs the core extracted where it says so.
      gave 0.345 V and 36.8 dB; 200/0.8 gave 0.32 V and 39.2 dB; 240/0.8 (commit 9d6f67d) gave
      40.6 dB but PM 59.9 deg at ss_hot, too little left for extraction (this one on the schematic
      of commit 484184d with M6, the mirror, the replica and Mz resized).
-  4. The extracted core of commit 7153f74 (M6 150/0.8, mirror 31/2 at M6's density) was found
-     dead at this crossing in the CI run of that commit: the gain-2 output erred by 21.6 mV, more
+  4. The extracted core as drawn at commit 7153f74 (M6 150/0.8, mirror 31/2 at M6's density) was
+     found dead at this crossing in the CI run of commit b026f37: the gain-2 output erred by 21.6 mV, more
      than the loop bench's 20 mV alive band. With the pair out of saturation, any difference
      between X and D1 becomes input offset. There it was 33 mV, since M6 and the mirror, at equal
      current density, differ in L. The mirror was
