@@ -4,7 +4,7 @@ shrike-amp: design review
 The design reviews of shrike-amp found the faults below, each with a failing case that could be
 shown. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it with what that run showed. "The CI run" is the whole run of
-``.ci/run`` (``make test``) on commit 37b3a97: figures of the rows of signoff/shrike.toml are on
+``.ci/run`` (``make test``) on commit 2b0e6de: figures of the rows of signoff/shrike.toml are on
 the extracted core with the reference and the divider on their schematics; those of
 signoff/shrike_margins.toml are on the schematic; those of signoff/shrike_cross.toml on the
 extracted core. Severity is high where a row of the specification or the circuit's function
@@ -39,7 +39,7 @@ Review of the plan
      - high
      - lvt for M6, M6r, Mz, Mzr; Mz and Mzr in isolated p-wells on their sources; M9 at the
        PMOS sources' low density.
-     - Headroom bench: VDD - V(VZ) - Vsd,sat(M9) at least 0.40 V at the five corners and
+     - Headroom bench: VDD - V(VZ) - Vsd,sat(M9) at least 0.39 V at the five corners and
        0.34 V at the crossings (rows replica_stack and x_replica_stack).
    * - R3
      - Headroom was checked at one corner.
@@ -63,7 +63,7 @@ Review of the plan
      - The 0.1 % band equals ngspice's default accuracy.
      - medium
      - reltol 1e-5, vntol 1e-7, 0.5 ns steps, the step run again at half the step.
-     - Row settle_accuracy: settle_ns moves by 0.015 % at most.
+     - Row settle_accuracy: settle_ns moves by 0.016 % at most.
    * - R7
      - The divider fights the input capacitance and the second stage.
      - medium
@@ -79,7 +79,7 @@ Review of the plan
      - Square-law tracking fails out of strong inversion.
      - medium
      - Mzr and M6r at M6's current density.
-     - Rows rz_tracking and x_rz_tracking: gm6/gds(Mz) within 8.3 % of 4.41 over the five
+     - Rows rz_tracking and x_rz_tracking: gm6/gds(Mz) within 8.5 % of 4.41 over the five
        corners and the crossings. At gain 2 it falls 29 % under at ss_cold: listed in signoff/pending
        (rz_tracking_gain2).
    * - R10
@@ -239,13 +239,13 @@ Repairs after the first cut
      - Every other crossing: stability, settling and start-up.
      - high
      - None needed.
-     - shrike_cross.toml: PM 67.7 deg, UGB 10.9 MHz, settling 127 ns and start-up
+     - shrike_cross.toml: PM 67.8 deg, UGB 10.9 MHz, settling 127 ns and start-up
        6.43 uA at worst over the thirteen crossings.
    * - S1
      - PM spread 12.4 deg against the stretch target of 8.
      - low
-     - M6 at L 0.8, Cc 1.09 pF (design failures, section 9).
-     - The CI run: 7.6 deg.
+     - M6 at L 0.8, Cc 1.09 pF, Mz resized (design failures, section 9).
+     - The CI run: 7.95 deg.
    * - S2
      - Noise 33.5 nV/rtHz at ff_hot against the stretch target of 30.
      - low

@@ -26,7 +26,7 @@ from the design review. Each row simulates the extracted core (Magic's extractio
 shrike_core, capacitance only) with the reference and the divider on their schematics; signoff
 prints such rows as "on the schematic" because those two blocks are not drawn.
 
-The table comes from the whole sign-off run of `.ci/run` (`make test`) on commit 37b3a97, its
+The table comes from the whole sign-off run of `.ci/run` (`make test`) on commit 2b0e6de, its
 build/signoff/shrike/spec/values.csv, written into this file by `python3 -m shrike.results
 --readme README.md`.
 
@@ -34,27 +34,27 @@ build/signoff/shrike/spec/values.csv, written into this file by `python3 -m shri
 | row | limit | tt | worst (corner) | status | core |
 |---|---|---|---|---|---|
 | dc_gain | >= 66 dB | 73.33 | 72.59 (ff_hot) | met | extracted |
-| ugb | >= 10 MHz | 15.18 | 11.75 (ss_cold) | met | extracted |
-| pm | >= 55 deg | 72.25 | 67.86 (ss_hot) | met | extracted |
-| slew_rise | >= 5 V/us | 13.08 | 7.85 (ss_cold) | met | extracted |
-| slew_fall | >= 5 V/us | 13.54 | 8.59 (ss_cold) | met | extracted |
-| offset_sigma | <= 3 mV (sigma of 100 samples) | 2.047 | 2.052 (ff_hot) | met | extracted |
-| settling | <= 500 ns | 103.2 | 122.9 (ff_hot) | met | extracted |
+| ugb | >= 10 MHz | 15.19 | 11.78 (ss_cold) | met | extracted |
+| pm | >= 55 deg | 72.35 | 67.71 (ss_hot) | met | extracted |
+| slew_rise | >= 5 V/us | 13.08 | 7.843 (ss_cold) | met | extracted |
+| slew_fall | >= 5 V/us | 13.54 | 8.586 (ss_cold) | met | extracted |
+| offset_sigma | <= 3 mV (sigma of 100 samples) | 2.04 | 2.042 (ff_hot) | met | extracted |
+| settling | <= 500 ns | 103.2 | 123.1 (ff_hot) | met | extracted |
 | function_tt | <= 500 ns | 103.2 | 103.2 (tt) | met | extracted |
 | supply_current | <= 280 uA | 180.2 | 180.2 (tt) | met | extracted |
 | startup | >= 1 uA | 10 | 6.497 (ss_cold) | met | extracted |
 | model_settling | <= 15 % | | | not measured | |
 | noise (stretch) | <= 30 nV/rtHz | 30.35 | 38.91 (ff_hot) | missed | extracted |
-| pm_top (stretch) | <= 180 deg | 72.25 | 75.5 (ff_hot) | met | extracted |
+| pm_top (stretch) | <= 180 deg | 72.35 | 75.66 (ss_cold) | met | extracted |
 | low_end_loop_gain | >= 40 dB | 60.8 | 54.12 (ff_hot) | met | extracted |
 | low_end_gain_error | <= 1 % | 0.04569 | 0.1072 (ss_cold) | met | extracted |
-| settle_accuracy | <= 1 % | 0.0008382 | 0.01458 (ss_hot) | met | extracted |
-| pm_gain2 | >= 55 deg | 66.4 | 61.79 (ss_hot) | met | extracted |
+| settle_accuracy | <= 1 % | 0.0008387 | 0.01551 (ss_hot) | met | extracted |
+| pm_gain2 | >= 55 deg | 66.46 | 61.81 (ss_hot) | met | extracted |
 | reference_ringing | <= 1 crossings | 1 | 1 (tt) | met | extracted |
 <!-- end of results -->
 
-The same run gives pm_spread_deg = pm_top - pm = 7.6 deg (75.5 deg at ff_hot less 67.9 deg at
-ss_hot), which meets the specification's stretch target of 8 deg on the extracted core. Input
+The same run gives pm_spread_deg = pm_top - pm = 7.95 deg (75.66 deg at ss_cold less 67.71 deg
+at ss_hot), which meets the specification's stretch target of 8 deg on the extracted core. Input
 noise misses its stretch target at three corners. The run's verdict is SIGNOFF OPEN for each of
 the four configurations: what is not met or not built yet stands in `signoff/pending`, with its
 reason and best figure.

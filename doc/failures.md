@@ -103,7 +103,7 @@ named in the section. Section 8 onward runs the core extracted where it says so.
 - Fix: M6 150/0.8 (W/L 187), the replica at its density (12.5/0.8), the mirror 23.2/2.5. On the
   extracted core at the crossing the gain-2 output errs by 0.11 % at INP 0.15 V (row
   x_low_end_gain_error), against 3.7 % before.
-- Not mended: the loop gain there is 34.1 dB against the 40 dB of row x_low_end_loop_gain, and
+- Not mended: the loop gain there is 34.0 dB against the 40 dB of row x_low_end_loop_gain, and
   the pair is saturated by 0.1 V only from 0.35 V (x_input_range_low). Vgs6 is in weak inversion
   already (gm/Id 19 at tt), where each doubling of W/L lowers it by about 25 mV at 125 C while
   C_X doubles; only a lower-threshold second-stage device or a level shift between X and M6
@@ -125,8 +125,9 @@ named in the section. Section 8 onward runs the core extracted where it says so.
      7.5 deg, 40 uA with 2 pF 6.2 deg, but the tail's margin at INP 0.6 V fell to 0.585 to 0.615
      V at ss_cold, a row of its own (input_range_high).
   4. On the extracted core (commits 902cfc2 and d651d5a): 8.2 deg with Cc 1 pF; 7.7 deg with
-     Cc 1.09 pF and Mz 33.2/0.8 for the new zero target of 4.41.
-- Fix: Cc 1.09 pF, Mz 33.2/0.8. Figures in the README's results, from the CI run.
+     Cc 1.09 pF and Mz 33.2/0.8 for the new zero target of 4.41. Drawing Mzr in Mz's finger
+     width (commit 2b0e6de) gave 7.95 deg in the CI run of that commit.
+- Fix: Cc 1.09 pF, Mz 33.2/0.8 in eight fingers, Mzr in three of the same width.
 
 ## 10. Input noise over the stretch target
 
@@ -179,19 +180,19 @@ named in the section. Section 8 onward runs the core extracted where it says so.
 ## 13. What the extraction moved
 
 Not a failure: the rows of signoff/shrike.toml at the five corners, on the schematic core
-without wire loads (`signoff sim ... --schematic` on commit 37b3a97) against the extracted core
-(the CI run of commit 37b3a97). The extraction adds 887 fF of wiring to the core, most of it on
+without wire loads (`signoff sim ... --schematic` on commit 2b0e6de) against the extracted core
+(the CI run of commit 2b0e6de). The extraction adds 888 fF of wiring to the core, most of it on
 PB, OUT, X and the pair's tail (section 11).
 
 | row | schematic, worst | extracted, worst |
 |---|---|---|
 | dc_gain | 72.60 dB (ff_hot) | 72.59 dB (ff_hot) |
-| ugb | 12.30 MHz (ss_cold) | 11.75 MHz (ss_cold) |
-| pm | 68.13 to 76.20 deg | 67.86 to 75.50 deg |
-| pm_gain2 | 62.85 deg (ss_hot) | 61.79 deg (ss_hot) |
-| slew_rise | 8.41 V/us (ss_cold) | 7.85 V/us (ss_cold) |
+| ugb | 12.33 MHz (ss_cold) | 11.78 MHz (ss_cold) |
+| pm | 68.15 to 76.41 deg | 67.71 to 75.66 deg |
+| pm_gain2 | 62.74 deg (ss_hot) | 61.81 deg (ss_hot) |
+| slew_rise | 8.40 V/us (ss_cold) | 7.84 V/us (ss_cold) |
 | slew_fall | 8.80 V/us (ss_cold) | 8.59 V/us (ss_cold) |
-| settling | 109.0 ns (ss_cold) | 122.9 ns (ff_hot) |
+| settling | 110.1 ns (ss_cold) | 123.1 ns (ff_hot) |
 
-Every row holds on the extracted core; the phase-margin spread is 8.1 deg on the schematic and
-7.6 deg extracted.
+Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the schematic and
+7.95 deg extracted.
