@@ -27,17 +27,17 @@ sim: $(VENV)/.ready gds
 pytest: $(VENV)/.ready
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, but the limits that they include
+# every configuration in signoff/, but the limits that they include; sets status in the recipe
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+RUN_CONFIGS = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done
 
 signoff: $(VENV)/.ready layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(RUN_CONFIGS); exit $$status
 
 # the test command: pytest, the drawn core, the whole sign-off of each configuration, then what is
 # still open
 test: pytest layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "--- signoff/pending: open items ---"; cat signoff/pending; exit $$status
+	$(RUN_CONFIGS); echo "--- signoff/pending: open items ---"; cat signoff/pending; exit $$status
 
 # the core's GDS alone; make layout adds Magic's extraction and netgen's match
 gds: | $(VENV)/.ready
