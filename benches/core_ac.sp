@@ -1,8 +1,6 @@
-* core_ac: open-loop DC gain of the drawn core, biased from the reference, 2 pF load, INP at 0.5 V
-* The loop is closed for DC by 1 GH from OUT to INN, so that OUT sits at INP; the AC drive reaches
-* INN through 1 F. The two cross over near 5 mHz, so the loop is open from 1 Hz up.
-* Prints gain_db at 10 Hz once the circuit is alive (I_B > 1 uA, OUT within 20 mV of INP);
-* prints nothing otherwise.
+* core_ac: open-loop DC gain of the drawn core with its reference, 2 pF load
+* LDC closes the loop for DC only, so that OUT sits at INP, and CAC carries the drive into INN.
+* The two cross over near 5 mHz, so the loop is open from 1 Hz up.
 VDD vdd 0 {vdd}
 * on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)
 VEN en_drv 0 {vdd}

@@ -1,23 +1,12 @@
-* headroom: operating points of shrike-amp at the benches' levels (design review R1 to R4, R9)
-* Schematic only: it probes devices by name. Operating points:
+* headroom: Vds - Vdsat of shrike-amp's devices at the benches' operating points
+* Schematic only, because it probes devices by name. The operating points:
 *   A  follower, INP 0.5 V (ac, loop, offset, noise)
-*   B  gain 2, INP 0.40 V, OUT 0.8 V (the step's end, supply)
-*   C  gain 2, INP 0.15 V, OUT 0.3 V (the step's start: below the saturated range, printed only)
-*   D  follower, INP 0.25 V, and E  follower, INP 0.6 V: the ends of the range in which the input
-*      pair must be saturated (R1)
-* Prints hr_K_D = |Vds| - |Vdsat| for each device D of the signal path and the replica at each
-* point K, and of the reference's branches at A; hr_min_v, the least of them over A, B, D and E
-* (at least 0.1 V: R3, R4); stack_min_v = VDD - V(VZ) - |Vdsat(M9)| (R2, at least 0.1 V);
-* rzgm6_a, rzgm6_b = gm6/gds(Mz) at A and B, and rzgm6_err_pct, the deviation at A (the
-* unity-gain loop, where the pm row is judged) from the target 1 + (CL + C_X)/Cc + C_X CL/Cc^2
-* = 4.41, with Cc = 1.09 pF and C_X = 0.6 pF (Cgg of M6 and Mz's source side) from the tt
-* operating point (R9).
-* At B the divider takes up to 13 % of I7 from M6 and OUT sits 0.3 V higher, so rzgm6_b is
-* printed beside it, not judged.
-* Then a follower DC sweep of INP from 0.05 V to 0.7 V (R1): inp_sat_low_v, the least INP at
-* which M1 and M2 have 0.1 V over Vdsat; inp_sat_high_v, the greatest at which M5 has (0.7 V
-* means up to the sweep's end at least); follower_err_mv, the largest abs(V(OUT) - V(INP)) from
-* 0.15 V to 0.6 V. Both ends are read on the sweep's 5 mV grid.
+*   B  gain 2, INP 0.40 V (the step's end, supply)
+*   C  gain 2, INP 0.15 V (the step's start, below the saturated range, printed only)
+*   D, E  follower, INP 0.25 V and 0.6 V (the ends of the input pair's saturated range)
+* The R_Z target 4.41 is 1 + (CL + C_X)/Cc + C_X CL/Cc^2 with Cc = 1.09 pF and C_X = 0.6 pF
+* (Cgg of M6 and Mz's source side at tt). At B the divider takes up to 13 % of I7 from M6, so
+* rzgm6_b is printed but not judged. inp_sat_high_v = 0.7 V means saturated up to the sweep's end.
 .include cells/shrike_amp.spice
 VDD vdd 0 {vdd}
 * on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)

@@ -1,16 +1,7 @@
-* loop: loop gain of shrike-amp by Tian's method, unity-gain follower and gain 2, 2 pF load
-* Each loop is broken at OUT: VPx runs from the amplifier's OUT pin (with its 2 pF) to the
-* feedback wire; IPx injects into the OUT pin. Run 1 drives VPx, run 2 IPx; with
-*   Tv = -V(OUT pin)/V(feedback side),  Ti = (1 - ix)/ix,  ix = -I(VPx),
-*   T  = (Tv Ti - 1)/(Tv + Ti + 2).
-* A: follower, INP at 0.5 V (the row's loop). B: the whole circuit at gain 2 with shrike_fb, INP
-* at 0.40 V, the gain-2 step's end (design review R7, informational). C: the same at INP 0.15 V,
-* the step's start, for its low-frequency loop gain (design review R1, at least 40 dB) and
-* its output's error against 0.3 V.
-* Writes loop.dat (A), loop_g2.dat (B); the post script takes UGB, PM and the fitted poles.
-* Nothing is written and no figure printed unless each amplifier is alive (I_B > 1 uA and OUT
-* within 20 mV of its target); a dead circuit leaves loop.dead instead, and the post prints no
-* figure.
+* loop: loop gain of shrike-amp by Tian's method, follower and gain 2, 2 pF load
+* Each loop is broken at the OUT pin, so the 2 pF load stays on the amplifier's side.
+* A dead amplifier writes loop.dead in place of the traces, so the post script prints no figure
+* and the rows fail.
 .include cells/shrike_amp.spice
 VDD vdd 0 {vdd}
 * on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)

@@ -1,7 +1,5 @@
-* offset: input offset of shrike-amp as a unity-gain follower, INP at 0.5 V, 2 pF load
-* One mismatch sample a run (signoff draws 100 fixed-seed samples a corner); vos_mv is
-* V(OUT) - V(INP). The figure prints only when the circuit is alive (I_B > 1 uA and OUT within
-* 20 mV of INP); a dead sample prints no figure, so the row cannot pass on equal dead values.
+* offset: input offset of shrike-amp as a unity-gain follower, 2 pF load
+* A dead sample prints no vos_mv, because equal dead values would give a sigma of zero.
 .include cells/shrike_amp.spice
 VDD vdd 0 {vdd}
 * on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)

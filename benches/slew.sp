@@ -1,8 +1,5 @@
 * slew: slew rate of shrike-amp as a unity-gain follower, 2 pF load
-* INP steps from 0.2 V to 0.6 V at 1 us and back at 2 us, with 1 ns edges; the slew rate of each
-* edge is the 20 % to 80 % swing of OUT over its time. The design review's accuracy (R6):
-* reltol 1e-5, vntol 1e-7, at most 0.5 ns a step. Figures print only when the circuit is alive
-* (I_B > 1 uA and OUT within 20 mV of 0.2 V just before the first edge).
+* The accuracy is the step bench's (design review, R6).
 .include cells/shrike_amp.spice
 .options reltol=1e-5 vntol=1e-7
 VDD vdd 0 {vdd}

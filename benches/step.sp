@@ -1,11 +1,8 @@
-* step: the whole circuit at gain 2 on transistors: shrike_amp with shrike_fb, 2 pF load
-* INP steps from 0.15 V to 0.40 V at 1 us (1 ns edge), OUT from 0.3 V to 0.8 V; the record runs
-* 2 us after the step. The post script takes settle_ns: the time from the step until OUT stays
-* within 0.1 % of its own final value (the mean of the last 100 ns). Design review R6: reltol
-* 1e-5, vntol 1e-7, at most 0.5 ns a step; the step is run again at half the step and a tenth of
-* reltol (step_fine.dat), and the post prints settle_rerun_pct, how far that moves settle_ns.
-* No trace is written unless the circuit is alive (I_B > 1 uA and OUT within 20 mV of 0.3 V just
-* before the step); a dead circuit leaves step.dead instead, and the post prints no figure.
+* step: shrike_amp with shrike_fb at gain 2, 2 pF load, INP from 0.15 V to 0.40 V
+* reltol 1e-5, vntol 1e-7 and 0.5 ns steps, because the default accuracy is as coarse as the 0.1 %
+* band (design review, R6). The rerun at half the step and a tenth of reltol shows how far that
+* accuracy still moves settle_ns.
+* A dead circuit writes step.dead in place of the trace, so the post script prints no figure.
 .include cells/shrike_amp.spice
 .options reltol=1e-5 vntol=1e-7
 VDD vdd 0 {vdd}

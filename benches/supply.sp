@@ -1,8 +1,4 @@
-* supply: supply current of the whole circuit at gain 2: shrike_amp with shrike_fb, 2 pF load
-* INP at 0.40 V (OUT 0.8 V). The supply ramps up in 10 us with EN tied to VDD; idd_ua is the mean
-* of I(VDD) over the last 5 us of a 40 us transient: reference, replica, both stages and the
-* divider. The figure prints only when the circuit is alive (I_B > 1 uA and OUT within 20 mV of
-* 0.8 V at the end).
+* supply: supply current of shrike_amp with shrike_fb at gain 2, OUT at 0.8 V, 2 pF load
 .include cells/shrike_amp.spice
 VDD vdd 0 pwl(0 0 10u {vdd})
 * on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)

@@ -1,56 +1,3 @@
-"""Extractors for shrike-amp's loop and step benches, run by signoff as a bench's post script.
-
-    python3 -m shrike.extract loop FILE [--suffix S]
-    python3 -m shrike.extract settle FILE --t0 T0 --edge rise|fall --step DV
-                                          [--band 1e-3] [--final-window 100e-9] [--name settle_ns]
-                                          [--rerun FILE2]
-
-The loop figures are ugb{S}_mhz, pm{S}_deg, p2{S}_mhz, z{S}_mhz, p3{S}_mhz and fit{S}_err_db, S
-inserted as given (--suffix _g2 gives ugb_g2_mhz); the settle figure is settle_ns, in ns.
-FILE is relative to $SIGNOFF_DIR when that is set (signoff runs a post script in the project's
-root with SIGNOFF_DIR set to the run's folder), else to the current folder. Figures are printed
-on stdout as lines `name = number`. When a figure cannot be extracted, the command prints no
-figure at all, says why on stderr and exits with status 1 (2 for a bad command line).
-
-File format: ngspice 45's `wrdata`. Each data row is one sample; every value is written as
-C's "% .Ne" followed by one space, N being ngspice's numdgt: 8 by default, 10 under signoff,
-whose .spiceinit sets numdgt=10. A row of a loop file under signoff reads
-" 1.0000000000e+01  3.3240304324e+03 -8.6406854679e+00 " (a trailing space, no tab). With
-`set wr_vecnames` the first line holds the vectors' names, each as " %-15s", instead of
-numbers; it is skipped. A blank line would start a second sweep, which is refused. Columns:
-
-- loop: either `wrdata FILE tloop` (tloop complex), 3 columns: frequency, re(tloop), im(tloop);
-  or `wrdata FILE re(tloop) im(tloop)`, 4 columns: frequency, re(tloop), frequency, im(tloop)
-  (ngspice repeats the scale before each vector unless `set wr_singlescale`, which gives 3
-  columns again). Frequency in Hz, strictly increasing.
-- settle: `wrdata FILE v(out)` from a transient, 2 columns: time in s, V(OUT) in V.
-
-Loop gain: T = A beta, large and positive real at low frequency when the feedback is negative.
-The UGB is the one frequency where |T| = 1, interpolated linearly in log f on |T| in dB; the phase
-margin is 180 + angle(T) there, the angle unwrapped from its value at the lowest frequency
-(within +-90 deg of 0) and interpolated the same way. Both come from the trace, not from a fit.
-
-Pole-zero fit (informational): T(s) = A0 (1 - s/z) / ((1 + s/p1)(1 + s/p2)(1 + s/p3)), fitted
-by least squares on the complex logarithm ln T (log magnitude and unwrapped phase, so 1 rad of
-phase weighs as 1 neper of magnitude) on a grid of 20 points a decade in log f, from the lowest
-frequency of the sweep to ten times the UGB (where the poles that set the phase margin act;
-poles above it are folded into p3). Poles are real and in the left half-plane, printed positive
-and sorted p1 < p2 < p3. Sign convention for z, as in the formula: z > 0 is a right-half-plane
-zero (phase lag) and z < 0 a left-half-plane zero (phase lead, as a nulling resistor that
-overcompensates makes). fit_err_db is the rms over the grid of |ln(T_fit / T)| in dB
-(20/ln 10 times the complex log error), so 0.1 dB means about 1 % or 0.7 deg. A pole or zero
-that the fit puts more than 10 times above the fit's top frequency (so that it moves the phase
-by under 6 deg anywhere in the fitted span) is not resolved by the data; it is still printed as
-fitted, with a note on stderr.
-
-Settling: the final value is the time-weighted mean of V(OUT) over the last final-window
-seconds of the record; the initial value the time-weighted mean over the final-window (or what
-the record holds of it) just before T0. The band is band * |final value| (the specification:
-"the output settles within 0.1% of its own final value"). The settling time is the last instant
-at which the trace lies outside the band, found by linear interpolation between the last
-sample outside and the next one, minus T0.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -78,10 +25,6 @@ class ExtractError(Exception):
     """A figure cannot be extracted from the trace; the message says why."""
 
 
-# ---------------------------------------------------------------------------------------------
-# Reading ngspice wrdata files
-
-
 def _resolve(path: str | os.PathLike) -> Path:
     """FILE relative to $SIGNOFF_DIR when set, else to the current folder."""
     p = Path(path)
@@ -100,11 +43,7 @@ def _is_number(token: str) -> bool:
 
 
 def read_wrdata(path: str | os.PathLike) -> np.ndarray:
-    """Read one ngspice wrdata file into a 2-D float array (rows = samples).
-
-    Skips a header line of vector names (set wr_vecnames). Refuses a missing file, a file with
-    no data row, rows of unequal length, an unparsed token, and a second sweep (a blank line
-    followed by more data)."""
+    """One ngspice wrdata file as a 2-D float array, a row a sample; one sweep only."""
     p = Path(path)
     if not p.is_file():
         raise ExtractError(f"{p}: no such file (the deck's wrdata did not write it)")
@@ -173,10 +112,6 @@ def _check_finite(name: str, x: np.ndarray, scale: np.ndarray, scale_name: str) 
         i = int(np.argmax(bad))
         raise ExtractError(
             f"non-finite value in {name}: {x[i]!r} at sample {i} ({scale_name} {scale[i]!r})")
-
-
-# ---------------------------------------------------------------------------------------------
-# Loop gain
 
 
 def _loop_arrays(f, T) -> tuple[np.ndarray, np.ndarray]:
@@ -264,6 +199,8 @@ def fit_loop(f, T) -> dict:
 
     f, T = _loop_arrays(f, T)
     fu, _ = _crossing(f, T)
+    # Fit ln T, so that 1 rad of phase weighs as 1 neper, on 20 points a decade up to ten times
+    # the UGB. The poles that set the margin act there, and those above it fold into p3.
     f_hi = min(float(f[-1]), 10.0 * fu)
     f_lo = float(f[0])
     decades = math.log10(f_hi / f_lo)
@@ -321,10 +258,6 @@ def fit_loop(f, T) -> dict:
     return result
 
 
-# ---------------------------------------------------------------------------------------------
-# Settling
-
-
 def _window_mean(t: np.ndarray, v: np.ndarray, a: float, b: float) -> float:
     """Time-weighted mean of the piecewise-linear trace over [a, b], a < b inside the record."""
     inner = (t > a) & (t < b)
@@ -334,11 +267,10 @@ def _window_mean(t: np.ndarray, v: np.ndarray, a: float, b: float) -> float:
 
 
 def settling_time(t, v, t0, edge, step, band=1e-3, final_window=100e-9) -> float:
-    """Settling time in seconds after the input step at t0: the last instant V(OUT) lies outside
-    band * |final value| of its final value, minus t0.
+    """Seconds from t0 to the last instant V(OUT) lies outside band * |final| of its final value.
 
-    edge is "rise" or "fall"; step is the expected output change (its magnitude; a negative
-    step goes with a falling edge only)."""
+    The final value is the mean over the record's last final_window. step is the magnitude of
+    the expected output change."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if edge not in ("rise", "fall"):
@@ -409,10 +341,6 @@ def settling_time(t, v, t0, edge, step, band=1e-3, final_window=100e-9) -> float
     return ts - t0
 
 
-# ---------------------------------------------------------------------------------------------
-# Command line
-
-
 def _fmt(x: float) -> str:
     return f"{x:.6g}"
 
@@ -445,7 +373,7 @@ def _cmd_settle(args: argparse.Namespace) -> list[tuple[str, float]]:
     ts = one(args.file)
     figures = [(args.name, ts * 1e9)]
     if args.rerun:
-        # The same step simulated again at a finer accuracy: how far the figure moves with it.
+        # same step at a finer accuracy
         stem = args.name[:-3] if args.name.endswith("_ns") else args.name
         tr = one(args.rerun)
         figures += [(f"{stem}_rerun_ns", tr * 1e9),

@@ -1,6 +1,3 @@
-"""Tests of shrike/corners.py: the CORNER, VDD and TEMP arguments of the make targets
-(design review, finding R14)."""
-
 import subprocess
 import sys
 import tomllib
@@ -51,7 +48,7 @@ def test_bare_process_with_vdd_and_temp():
 
 
 def test_empty_vdd_and_temp_are_not_given():
-    """make passes an unset VDD or TEMP as an empty word."""
+    # make passes an unset VDD or TEMP as an empty word
     c = resolve("ff", vdd="", temp="", limits=LIMITS)
     assert (c["vdd"], c["temp"]) == (1.8, 27.0)
 

@@ -1,6 +1,3 @@
-"""Tests of shrike/extract.py: the loop-gain and settling extractors that the loop and step
-benches run as their post scripts."""
-
 import math
 import os
 import subprocess
@@ -22,7 +19,7 @@ def w(f_hz):
 
 
 def sweep(f_lo=10.0, f_hi=10e9, per_decade=50):
-    """The loop bench's sweep: log, 50 points a decade, 10 Hz to 10 GHz."""
+    """The loop bench's sweep."""
     n = int(round(per_decade * math.log10(f_hi / f_lo))) + 1
     return np.logspace(math.log10(f_lo), math.log10(f_hi), n)
 
@@ -32,20 +29,15 @@ def response(sys_tf, f):
 
 
 def two_pole_one_zero(a0=1e4, p1=1.5e3, p2=20e6, z=-60e6):
-    """T = A0 (1 - s/z) / ((1 + s/p1)(1 + s/p2)), poles and zero in Hz; z < 0 is a
-    left-half-plane zero, as in shrike.extract's convention."""
+    """T = A0 (1 - s/z) / ((1 + s/p1)(1 + s/p2)) in Hz; z < 0 is a left-half-plane zero."""
     s = control.tf("s")
     return a0 * (1 - s / w(z)) / ((1 + s / w(p1)) * (1 + s / w(p2)))
 
 
-# ---------------------------------------------------------------------------------------------
-# Loop margins
+# loop margins
 
-# Tolerances: the extractor interpolates |T| in dB and the unwrapped phase linearly in log f
-# between samples 0.02 decade apart (50 a decade). The error of linear interpolation is h^2/8
-# times the curves' curvature at the crossing: for these loops at most 1e-4 in relative UGB and
-# 7e-3 deg in phase (the unstable loop, whose three poles bend the phase most; the others err
-# by at most 3e-3 deg). The bounds are about three times the largest.
+# Linear interpolation between samples 0.02 decade apart errs by at most 1e-4 in UGB and
+# 7e-3 deg in phase for these loops, so the bounds are about three times that.
 UGB_REL = 5e-4
 PM_DEG = 0.02
 
@@ -60,7 +52,6 @@ def test_loop_margins_match_control(a0, p1, p2, z):
     T = two_pole_one_zero(a0, p1, p2, z)
     _, pm_ref, _, wcp = control.margin(T)
     ugb_ref = wcp / TWO_PI
-    # control.margin against the formula for this T
     analytic = 180.0 - math.degrees(math.atan(ugb_ref / p1) + math.atan(ugb_ref / p2)
                                     + math.atan(ugb_ref / z))
     assert pm_ref == pytest.approx(analytic, abs=1e-6)
@@ -98,9 +89,7 @@ def test_fit_loop_recovers_poles_and_zero():
 
 
 def test_fit_loop_of_a_two_pole_loop():
-    """With no third pole or zero in the data, the fit still reproduces the response and finds
-    p1 and p2; what it makes of p3 and z (far away, or a pole-zero pair that cancels) is not
-    asserted."""
+    """Only p1 and p2 are asserted: the fit may put p3 and z far away or let them cancel."""
     T = two_pole_one_zero(z=1e15)
     f = sweep()
     fit = fit_loop(f, response(T, f))
@@ -168,11 +157,7 @@ def test_loop_more_than_one_crossing(good_loop):
         loop_margins(f, T)
 
 
-# The loop extractor has no step, so no clipped-step case: its analogue is the flat trace above.
-
-
-# ---------------------------------------------------------------------------------------------
-# Settling
+# settling
 
 TAU = 40e-9
 T0 = 200e-9
@@ -195,8 +180,6 @@ def analytic_settle(tau=TAU, step=STEP, final=V0 + STEP, band=BAND):
 
 def test_settling_known_tau():
     t, v = exponential()
-    # Linear interpolation of an exponential between samples DT apart errs by about
-    # (DT/tau)^2/8 of the deviation, 2e-5 tau here: 1e-4 relative is ample.
     assert settling_time(t, v, T0, "rise", STEP) == pytest.approx(analytic_settle(), rel=1e-4)
 
 
@@ -207,18 +190,9 @@ def test_settling_known_tau_falling_edge():
 
 
 def test_settling_known_tau_with_noise():
-    """0.02 % noise: a normal draw of sigma 2e-4 times the final value (0.16 mV, a fifth of the
-    0.1 % band) on every 0.5 ns sample, fixed seed.
-
-    How far it may move the figure follows from the definition (the last instant outside the
-    band): with m the largest noise magnitude after T0, a sample can lie outside the band only
-    while the true deviation exceeds band - m, and every sample lies outside while it exceeds
-    band + m. So the figure lies within tau ln(band / (band - m)) after the clean one and
-    tau ln((band + m) / band) before it, plus a sample of interpolation and the shift of the
-    final value's mean (sigma / sqrt(200 samples), which moves the band by band times that).
-    For this seed m = 0.66 band, so the window is -0.50 tau to +1.06 tau (-20 ns to +43 ns of
-    258 ns); the figure moves +0.45 tau (+18 ns). The benches run at reltol 1e-5 (design review,
-    finding R6), twenty times quieter than this."""
+    """With m the largest noise after T0, the figure can move no further than
+    tau ln(band / (band - m)) later or tau ln((band + m) / band) earlier, plus one sample and
+    the noise of the final value's mean."""
     t, v = exponential()
     final = V0 + STEP
     sigma = 2e-4 * final
@@ -305,14 +279,12 @@ def test_settle_record_starts_after_t0():
         settling_time(t[keep], v[keep], T0, "rise", STEP)
 
 
-# ---------------------------------------------------------------------------------------------
-# Files in ngspice's wrdata layout, and the command line
+# wrdata files and the command line
 
 
 def wrdata_text(columns, names=None, digits=10):
-    """Text as ngspice 45 writes `wrdata`: each value as "% .{numdgt}e" and a space (numdgt is
-    10 under signoff's .spiceinit, 8 by default); with `set wr_vecnames`, a first line of
-    names, each as " %-15s"."""
+    """Text as ngspice 45 writes wrdata: "% .{numdgt}e " a value, numdgt 10 under signoff and
+    8 by default, and a names line of " %-15s" each with set wr_vecnames."""
     out = []
     if names:
         out.append("".join(f" {n:<15}" for n in names) + "\n")
@@ -331,9 +303,8 @@ def figures(text):
 
 
 def test_wrdata_layout_is_ngspices():
-    """Rows that ngspice 45 wrote on this machine, for the layout above: plain ngspice
-    (`wrdata ac.txt re(tloop) im(tloop)`, an RC low-pass) and under signoff (numdgt=10,
-    `set wr_singlescale`, `wrdata loop.dat re(tloop) im(tloop)`, the loop bench)."""
+    """Rows that ngspice 45 wrote, for an RC low-pass in plain ngspice and for the loop bench
+    under signoff (set wr_singlescale)."""
     plain = (" 1.00000000e+01  9.99999996e-01  1.00000000e+01 -6.28318528e-05 \n"
              " 3.16227766e+01  9.99999961e-01  3.16227766e+01 -1.98691757e-04 \n")
     made = wrdata_text([[1e1, 10**1.5], [0.999999996, 0.999999961], [1e1, 10**1.5],
@@ -377,7 +348,7 @@ def test_loop_file_and_command_line(tmp_path, monkeypatch, capsys, layout):
 
 
 def test_settle_file_through_python_m(tmp_path):
-    """The bench's post line itself, run as signoff runs it: from the root, SIGNOFF_DIR set."""
+    """The bench's post line, run from the root with SIGNOFF_DIR set, as signoff runs it."""
     t, v = exponential()
     (tmp_path / "step.txt").write_text(wrdata_text([t, v]))
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
@@ -394,8 +365,6 @@ def test_settle_file_through_python_m(tmp_path):
 
 
 def test_settle_rerun_move(tmp_path, monkeypatch, capsys):
-    """--rerun: the same step at a finer accuracy; its settling time and the move in percent
-    (design review R6). Two exponentials whose taus differ by 2 % move the figure by 2 %."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     t, v = exponential()
     (tmp_path / "step.txt").write_text(wrdata_text([t, v]))
@@ -451,7 +420,7 @@ def test_loop_file_refused(tmp_path, text, match):
 
 
 def test_loop_file_non_finite(tmp_path, monkeypatch, capsys):
-    """ngspice writes nan as 'nan' or '-nan': read, then refused as non-finite."""
+    """ngspice writes nan as 'nan' or '-nan'."""
     f = sweep()
     tl = response(two_pole_one_zero(), f)
     text = wrdata_text([f, tl.real, f, tl.imag]).splitlines(keepends=True)
