@@ -1,18 +1,15 @@
-# make sim [CORNER=tt] [VDD=1.8] [TEMP=27]   the ac, loop, slew and step benches, core extracted
-# make layout                                 the core's GDS, Magic extraction, netgen LVS
-# make test                                   pytest, the layout, every sign-off configuration
-# CORNER is a corner of the limits (tt, ss_cold, ss_hot, ff_cold, ff_hot) or a bare process
-# (tt, ss, ff, sf, fs; res and cap typical, 1.8 V and 27 C unless VDD and TEMP are given).
-
+# CORNER: a corner of the limits, or a bare process at 1.8 V and 27 C unless VDD and TEMP are given
 CORNER ?= tt
 VDD ?=
 TEMP ?=
+GAIN ?= 2
+VSTEP ?= 0.25
 SIM_BENCHES = ac loop slew step
 
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff gds layout layout-png baseline model clean
+.PHONY: sim test pytest signoff gds layout layout-png baseline model grid plots clean
 
 # The Python environment: the packages that the project imports, from PyPI.
 $(VENV)/.ready: requirements.txt
@@ -50,9 +47,21 @@ layout: gds
 layout-png: gds
 	python3 layout/shrike_core.py build/gds/shrike_core.gds --png doc/shrike_core_layout.png
 
-baseline model:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# the model's settled output, error and settling time, fitted at that corner first
+model: $(VENV)/.ready gds
+	python3 -m shrike.model predict --gain $(GAIN) --vstep $(VSTEP) --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+
+# phase margin of the product and of a copy with a fixed-gate nulling device
+baseline: $(VENV)/.ready gds
+	python3 -m shrike.baseline -j 2
+
+# loop and step over 40 points of process, passives, supply and temperature
+grid: $(VENV)/.ready gds
+	python3 -m shrike.grid -j 2
+
+# the datasheet's plots; pm_corners.png needs make baseline first
+plots: $(VENV)/.ready gds
+	python3 -m doc.plots -j 2
 
 clean:
 	rm -rf build

@@ -1,17 +1,3 @@
-"""The CORNER, VDD and TEMP arguments of shrike-amp's make targets (design review, finding R14).
-
-    python3 -m shrike.corners CORNER [--vdd V] [--temp T] [--limits FILE] [--json]
-
-CORNER is either a corner of the limits file (signoff/shrike.limits.toml, read with tomllib:
-its [[corner]] tables), with its own process, vdd, temp, res and cap, or a bare process
-(tt, ss, ff, sf, fs), which then has res and cap typical ("nom"), VDD 1.8 V and TEMP 27 C.
-VDD and TEMP, when given, override either. tt is both a limits corner and a process; the two
-must agree, and resolve() refuses a limits file where they do not. An unknown name, a
-non-numeric or non-finite VDD or TEMP, a VDD that is not positive or a TEMP below absolute
-zero raises ValueError (exit status 2 from the command line). An empty VDD or TEMP (make's
-unset variable) counts as not given.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -25,8 +11,8 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")  # sky130's FET corners, as signoff n
 TYPICAL = {"vdd": 1.8, "temp": 27.0, "res": "nom", "cap": "nom"}  # a bare process's defaults
 DEFAULT_LIMITS = "signoff/shrike.limits.toml"
 
-__all__ = ["PROCESSES", "TYPICAL", "DEFAULT_LIMITS", "limits_corners", "resolve", "resolve_cli",
-           "main"]
+__all__ = ["PROCESSES", "TYPICAL", "DEFAULT_LIMITS", "limits_corners", "number", "resolve",
+           "resolve_cli", "main"]
 
 
 def limits_corners(limits: str | Path = DEFAULT_LIMITS) -> dict[str, dict]:
@@ -44,7 +30,7 @@ def limits_corners(limits: str | Path = DEFAULT_LIMITS) -> dict[str, dict]:
     return corners
 
 
-def _number(label: str, value, unit: str) -> float | None:
+def number(label: str, value, unit: str) -> float | None:
     if value is None or (isinstance(value, str) and value.strip() == ""):
         return None
     if isinstance(value, bool):
@@ -71,11 +57,10 @@ def _from_limits(c: dict) -> dict:
 
 
 def resolve(corner: str, vdd=None, temp=None, limits: str | Path = DEFAULT_LIMITS) -> dict:
-    """Resolve a make target's CORNER, VDD and TEMP into a dict with name, process, vdd (V),
-    temp (C), res and cap ("low", "high" or "nom") and params (the limits corner's extra
-    .params, else empty)."""
-    v = _number("VDD", vdd, "V")
-    t = _number("TEMP", temp, "C")
+    """A make target's CORNER, VDD and TEMP as name, process, vdd (V), temp (C), res, cap and
+    params; an empty VDD or TEMP counts as not given."""
+    v = number("VDD", vdd, "V")
+    t = number("TEMP", temp, "C")
     if v is not None and v <= 0:
         raise ValueError(f"VDD must be positive, not {vdd!r}")
     if t is not None and t < -273.15:

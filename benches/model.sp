@@ -1,0 +1,94 @@
+* model: block simulations that the Python model is fitted from, and the transistor step
+* python3 -m shrike.model bench puts the kit's models and the cells above this deck and runs it
+* in the bench's own folder.
+VDD vdd 0 {vdd}
+
+* gain 2 at the step's end, loop broken at OUT for Tian's method
+VENG eng_drv 0 {vdd}
+RENG eng_drv eng 5k
+VING ing_drv 0 dc 0.40
+RING ing_drv ing 2k noisy=0
+XG vdd 0 eng ing fbg outg shrike_amp
+CLG outg 0 2p
+VPG outgf outg dc 0 ac 0
+IPG 0 outg dc 0 ac 0
+XFBG outgf fbg 0 shrike_fb
+
+* follower slewing into the gain-2 load
+VENS ens_drv 0 {vdd}
+RENS ens_drv ens 5k
+VINS ins_drv 0 pwl(0 0.2 1u 0.2 1.001u 0.6 2u 0.6 2.001u 0.2)
+RINS ins_drv ins 2k
+XS vdd 0 ens ins outs outs shrike_amp
+CLS outs 0 2p
+XFBS outs fbs 0 shrike_fb
+
+* the transistor step: whole circuit at gain 2, INP 0.15 V to 0.40 V
+VENT ent_drv 0 {vdd}
+RENT ent_drv ent 5k
+VINT int_drv 0 pwl(0 0.15 1u 0.15 1.001u 0.40)
+RINT int_drv int 2k
+XT vdd 0 ent int fbt outt shrike_amp
+CLT outt 0 2p
+XFBT outt fbt 0 shrike_fb
+
+.control
+set num_threads=1
+set wr_singlescale
+save outg outgf fbg ing vpg#branch outs ins outt
++ inoise_spectrum onoise_spectrum onoise_total
++ @m.xg.xbias.xmno.msky130_fd_pr__nfet_01v8[id] @m.xs.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
++ @m.xt.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+
+* operating point
+op
+let ibg = @m.xg.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let ibs = @m.xs.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let ibt = @m.xt.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let vout_dc = v(outg)
+let vfb_dc = v(fbg)
+let vin_dc = v(ing)
+let vfollow = v(outs)
+echo "op ib_g = $&ibg"
+echo "op ib_s = $&ibs"
+echo "op ib_t = $&ibt"
+echo "op vout = $&vout_dc"
+echo "op vfb = $&vfb_dc"
+echo "op vin = $&vin_dc"
+echo "op vfollow = $&vfollow"
+
+* loop gain at gain 2, Tian's two runs
+alter @VPG[acmag] = 1
+ac dec 50 10 10e9
+alter @VPG[acmag] = 0
+alter @IPG[acmag] = 1
+ac dec 50 10 10e9
+alter @IPG[acmag] = 0
+let tv = -ac1.v(outg)/ac1.v(outgf)
+let ix = -ac2.i(vpg)
+let ti = (1 - ix)/ix
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+wrdata model_loop.dat re(tloop) im(tloop)
+
+* input-referred noise of the gain-2 circuit, the source resistance silent
+alter @VING[acmag] = 1
+noise v(outg) VING dec 10 10 100Meg
+let onoise = onoise_total
+echo "noise onoise_total = $&onoise"
+setplot previous
+wrdata model_noise.dat inoise_spectrum onoise_spectrum
+
+* input range of the follower and output range at gain 2
+* 20 mV steps, since each point of a sweep restarts with gmin stepping here
+dc VINS 0 2.0 40m
+wrdata model_in_range.dat v(outs)
+dc VING 0 0.9 20m
+wrdata model_out_range.dat v(outg)
+
+* slew of the follower and the transistor step
+option reltol=1e-5 vntol=1e-7
+tran 0.1n 3u 0 0.5n
+wrdata model_slew.dat v(outs)
+wrdata model_step.dat v(outt)
+.endc
+.end

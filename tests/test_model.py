@@ -1,0 +1,183 @@
+import math
+
+import control
+import numpy as np
+import pytest
+
+from shrike import model as m
+from shrike.extract import ExtractError
+
+
+def single_pole(**changes):
+    # closed-loop pole at 5 MHz with beta 0.5; p2 far enough to leave it alone
+    values = dict(a0=1e4, beta=0.5, p1_hz=5e6 / (1 + 0.5e4), p2_hz=2e9, z_hz=math.inf,
+                  sr_rise=1e12, sr_fall=1e12)
+    values.update(changes)
+    return m.Model(**values)
+
+
+def test_single_pole_settling():
+    amp = single_pole()
+    tau = 1 / (2 * math.pi * 5e6)
+    final = amp.settled(0.40)
+    moved = final - amp.settled(0.15)
+    expected = tau * math.log(moved / (1e-3 * final))
+    assert amp.settle_time(0.15, 0.40) == pytest.approx(expected + 0.5e-9, rel=0.01)
+
+
+def test_settled_output_with_known_offset():
+    amp = single_pole(vos=1e-3)
+    assert amp.settled(0.40) == pytest.approx(1e4 * 0.401 / (1 + 0.5e4))
+    t, v = amp.step(0.15, 0.40)
+    assert v[-1] == pytest.approx(amp.settled(0.40), abs=1e-6)
+    answer = m.predict(amp, 2, 0.25)
+    assert answer["error_mv"] == pytest.approx((amp.settled(0.40) - 0.8) * 1e3)
+    assert answer["error_mv"] == pytest.approx(1.84, abs=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(1e6, 2e6), (2e6, 1e6)])
+def test_slew_limited_ramp_on_each_edge(rise, fall):
+    amp = single_pole(a0=1e5, p1_hz=1e3, sr_rise=rise, sr_fall=fall)
+    for start, end, rate in ((0.15, 0.40, rise), (0.40, 0.15, -fall)):
+        t, v = amp.step(start, end)
+        lo, hi = sorted((2 * start, 2 * end))
+        inside = (v > lo + 0.1) & (v < hi - 0.1) & (t > m.T_STEP)
+        slope = np.polyfit(t[inside], v[inside], 1)[0]
+        assert slope == pytest.approx(rate, rel=0.01)
+
+
+def test_output_noise_of_a_known_white_density():
+    amp = single_pole(vn_white=20e-9)
+    gain = amp.a0 / (1 + amp.a0 * amp.beta)
+    f1, f2 = m.NOISE_BAND
+    fc = 5e6
+    expected = 20e-9 * gain * math.sqrt(fc * (math.atan(f2 / fc) - math.atan(f1 / fc)))
+    assert amp.output_noise() == pytest.approx(expected, rel=0.02)
+
+
+def test_noise_fit_recovers_floor_and_corner():
+    f = np.logspace(1, 8, 71)
+    density = 25e-9 * np.sqrt(1 + 4e4 / f)
+    white, corner = m.noise_fit(f, density)
+    assert white == pytest.approx(25e-9, rel=1e-3)
+    assert corner == pytest.approx(4e4, rel=1e-2)
+
+
+@pytest.mark.parametrize("bad", [np.array([1e-9, -1e-9]), np.array([1e-9, np.nan])])
+def test_noise_fit_refuses_a_garbled_spectrum(bad):
+    with pytest.raises(m.ModelError):
+        m.noise_fit(np.array([1e3, 1e5]), bad)
+
+
+@pytest.mark.parametrize("zero_hz", [80e6, -60e6])
+def test_fit_recovers_a_known_loop(zero_hz):
+    s = control.TransferFunction.s
+    known = (2000 * (1 - s / (2 * math.pi * zero_hz))
+             / ((1 + s / (2 * math.pi * 4e3)) * (1 + s / (2 * math.pi * 30e6))))
+    f = np.logspace(1, 10, 451)
+    fitted = m.fit_loop_gain(f, known(2j * math.pi * f))
+    assert fitted["t0"] == pytest.approx(2000, rel=1e-3)
+    assert fitted["p1_hz"] == pytest.approx(4e3, rel=1e-3)
+    assert fitted["p2_hz"] == pytest.approx(30e6, rel=1e-2)
+    assert fitted["z_hz"] == pytest.approx(zero_hz, rel=2e-2)
+    assert fitted["err_db"] < 0.01
+
+
+def ramp_trace(rise, fall):
+    t = np.linspace(0, 3e-6, 30001)
+    v = np.full(t.size, 0.2)
+    up = (t > 1e-6) & (t < 2e-6)
+    v[up] = np.minimum(0.2 + rise * (t[up] - 1e-6), 0.6)
+    down = t >= 2e-6
+    v[down] = np.maximum(0.6 - fall * (t[down] - 2e-6), 0.2)
+    return t, v
+
+
+@pytest.mark.parametrize("rise, fall", [(8e6, 12e6), (12e6, 8e6)])
+def test_slew_rates_keep_the_edges_apart(rise, fall):
+    got = m.slew_rates(*ramp_trace(rise, fall), 1e-6, 2e-6)
+    assert got == pytest.approx((rise, fall), rel=1e-3)
+
+
+def test_slew_rates_refuse_a_flat_or_short_trace():
+    t = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(m.ModelError):
+        m.slew_rates(t, np.full(t.size, 0.2), 1e-6, 2e-6)
+    with pytest.raises(m.ModelError):
+        m.slew_rates(t[:5], t[:5], 1e-6, 2e-6)
+
+
+def test_span_around_the_operating_point():
+    x = np.linspace(0, 1, 101)
+    error = np.where((x > 0.1) & (x < 0.7), 0.0, 0.1)
+    assert m.span(x, error, 0.4) == pytest.approx((0.11, 0.69))
+    with pytest.raises(m.ModelError):
+        m.span(x, error, 0.9)
+
+
+LOG = """op ib_g = 1.0e-05
+op ib_s = 1.0e-05
+op ib_t = 1.0e-05
+op vout = 0.7998
+op vfb = 0.3999
+op vin = 0.4
+op vfollow = 0.2001
+noise onoise_total = 2.9e-04
+"""
+
+
+def test_read_log():
+    values = m.read_log(LOG)
+    assert values["vout"] == 0.7998 and values["onoise_total"] == 2.9e-4
+
+
+@pytest.mark.parametrize("text", [LOG.replace("op vfb = 0.3999\n", ""),
+                                  LOG.replace("0.3999", "nonsense"), ""])
+def test_read_log_refuses_missing_or_garbled_lines(text):
+    with pytest.raises(m.ModelError):
+        m.read_log(text)
+
+
+def test_a_dead_reference_gives_no_model():
+    values = m.read_log(LOG.replace("ib_t = 1.0e-05", "ib_t = 1.0e-12"))
+    with pytest.raises(m.ModelError):
+        m.check_alive(values, 1.8)
+
+
+def test_fit_refuses_missing_and_garbled_block_output(tmp_path):
+    with pytest.raises(ExtractError):
+        m.fit(tmp_path, m.read_log(LOG))
+    (tmp_path / "model_loop.dat").write_text(" 1.0e+01 2.0e+03 x\n")
+    with pytest.raises(ExtractError):
+        m.fit(tmp_path, m.read_log(LOG))
+
+
+def test_predict_at_another_gain_closes_the_same_open_loop():
+    amp = single_pole()
+    answer = m.predict(amp, 4, 0.1)
+    assert answer["beta"] == pytest.approx(0.25)
+    assert answer["settled_v"] == pytest.approx(1e4 * 0.25 / (1 + 0.25e4))
+    assert answer["settle_ns"] > 0
+
+
+def test_predict_says_when_a_step_leaves_the_range():
+    amp = single_pole(in_low=0.05, in_high=0.7, out_low=0.05, out_high=1.5)
+    assert m.predict(amp, 2, 0.7)["out_of_range"]
+    assert "settled_v" not in m.predict(amp, 2, 0.7)
+    assert m.predict(amp, 2, 0.5)["out_of_range"] == []
+
+
+@pytest.mark.parametrize("gain, vstep", [("0", "0.5"), ("x", "0.5"), ("0.5", "0.5"),
+                                         ("2", "2.5"), ("2", "-0.3"), ("2", "0"),
+                                         ("2", "nan")])
+def test_bad_arguments_are_refused(gain, vstep):
+    with pytest.raises(ValueError):
+        m.check_arguments(gain, vstep, 1.8)
+
+
+def test_bad_arguments_exit_before_any_simulation(capsys):
+    assert m.predict_main(["--gain", "0"]) == 2
+    assert m.predict_main(["--corner", "nokit"]) == 2
+    assert m.predict_main(["--vstep", "1.9"]) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 3 and all(line.startswith("make model: ") for line in lines)

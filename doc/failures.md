@@ -196,3 +196,28 @@ PB, OUT, X and the pair's tail (section 11).
 
 Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the schematic and
 7.95 deg extracted.
+
+## 14. The first model missed the transistors' settling by 27 %
+
+- Seen: with the two poles and the zero fitted to the gain-2 loop gain T itself, the model's
+  settling time was 6 to 27 % over the transistors' at the five corners (`signoff sim
+  signoff/shrike.toml model` on the extracted core), worst at ss_cold (139 ns against 110 ns).
+  The fit also moved between two minima at ss_hot and ff_cold, with the zero in either
+  half-plane.
+- Cause: at 0.1 % of 0.8 V the settling time turns on a tail of a few hundred microvolts. A fit
+  of ln T weighs every decade alike, so the closed loop's damping came out lower than the
+  transistors', and the model's overshoot crossed the band edge where theirs stayed inside.
+- Fix: the fit matches 1/(1 + T), the function that the settling error passes through, from
+  10 Hz to 4 times the crossover. The model's error then lies between 6.0 and 10.2 % at the
+  five corners, the zero lands in the right half-plane between 60 and 77 MHz at each, and a
+  wider or narrower band (3 or 6 times the crossover) moves the error by under 1.5 points.
+  Placing the slew limit after the second pole, or giving the pair a square-law or clipped
+  transfer in place of tanh, was tried against the same traces and left ss_cold and ff_cold
+  20 % out.
+
+## 15. The model bench took three minutes a corner
+
+- Seen: the model's block simulations ran in 16 s from a shell and in 170 s under signoff.
+- Cause: signoff starts ngspice with `set ngbehavior=hsa`, under which every point of a DC sweep
+  restarts with gmin stepping; the two range sweeps at 5 mV steps took 140 s.
+- Fix: the sweeps step by 40 mV (input) and 20 mV (output). The bench takes about 45 s a corner.
