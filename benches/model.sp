@@ -14,12 +14,13 @@ VPG outgf outg dc 0 ac 0
 IPG 0 outg dc 0 ac 0
 XFBG outgf fbg 0 shrike_fb
 
-* follower slewing into the gain-2 load
+* follower slewing into the gain-2 load, on its own supply so that its tail's loss shows
+VDDS vdds 0 {vdd}
 VENS ens_drv 0 {vdd}
 RENS ens_drv ens 5k
 VINS ins_drv 0 pwl(0 0.2 1u 0.2 1.001u 0.6 2u 0.6 2.001u 0.2)
 RINS ins_drv ins 2k
-XS vdd 0 ens ins outs outs shrike_amp
+XS vdds 0 ens ins outs outs shrike_amp
 CLS outs 0 2p
 XFBS outs fbs 0 shrike_fb
 
@@ -35,7 +36,7 @@ XFBT outt fbt 0 shrike_fb
 .control
 set num_threads=1
 set wr_singlescale
-save outg outgf fbg ing vpg#branch outs ins outt
+save outg outgf fbg ing vpg#branch outs ins outt vdds#branch
 + inoise_spectrum onoise_spectrum onoise_total
 + @m.xg.xbias.xmno.msky130_fd_pr__nfet_01v8[id] @m.xs.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
 + @m.xt.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
@@ -81,7 +82,7 @@ wrdata model_noise.dat inoise_spectrum onoise_spectrum
 * input range of the follower and output range at gain 2
 * 20 mV steps, since each point of a sweep restarts with gmin stepping here
 dc VINS 0 2.0 40m
-wrdata model_in_range.dat v(outs)
+wrdata model_in_range.dat v(outs) i(vdds)
 dc VING 0 0.9 20m
 wrdata model_out_range.dat v(outg)
 

@@ -4,7 +4,7 @@ shrike-amp: design review
 The design reviews of shrike-amp found the faults below, each with a failing case that could be
 shown. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it with what that run showed. "The CI run" is the whole run of
-``.ci/run`` (``make test``) on commit 2b0e6de: figures of the rows of signoff/shrike.toml are on
+``.ci/run`` (``make test``) on commit 0eefe34 (equal, figure for figure, to that of 2b0e6de): figures of the rows of signoff/shrike.toml are on
 the extracted core with the reference and the divider on their schematics; those of
 signoff/shrike_margins.toml are on the schematic; those of signoff/shrike_cross.toml on the
 extracted core. Severity is high where a row of the specification or the circuit's function
@@ -50,8 +50,10 @@ Review of the plan
      - DC gain and M6's saturation at the high-current hot corner.
      - high
      - 80 dB aimed at tt, M6 Vdsat at most 0.25 V at ss_hot.
-     - ac bench: 72.6 dB at worst (row dc_gain). Not covered yet: the datasheet's gain at
-       OUT 0.3 V at ss_hot (the datasheet is not built; signoff/pending).
+     - ac bench: 72.6 dB at worst (row dc_gain). The datasheet's gain at OUT 0.3 V with the
+       divider as load, from the loop bench's loop gain at INP 0.15 V plus the divider's
+       6.0 dB: 61.2 dB at ss_hot and 60.1 dB at ff_hot, under the 66 dB that the row holds at
+       OUT 0.5 V. Stated in the datasheet's known limits.
    * - R5
      - A dead circuit passes every row that has only a maximum.
      - high
@@ -73,8 +75,10 @@ Review of the plan
      - The zero's target left out C_X and the MIM corner.
      - medium
      - Target 1 + (CL + C_X)/Cc + C_X CL/Cc^2, now 4.41 with Cc 1.09 pF.
-     - Loop bench prints fitted p2, z and p3 at every corner. Not covered yet: make baseline
-       (signoff/pending).
+     - Loop bench prints fitted p2, z and p3 at every corner. make baseline on commit
+       0eefe34: PM spread 8.26 deg with the replica and 13.05 deg with a fixed gate, both on
+       the schematic, 7.95 deg on the extracted core; R_Z gm6 4.34 to 4.78 against 3.08 to
+       9.93.
    * - R9
      - Square-law tracking fails out of strong inversion.
      - medium
@@ -97,13 +101,17 @@ Review of the plan
      - The five corners paired slow FETs with high resistors.
      - medium
      - Corners re-paired for the row each stresses most.
-     - Every row at the limits' five corners. Not covered yet: the datasheet's PVT grid
-       (signoff/pending).
+     - Every row at the limits' five corners; make grid on commit 0eefe34, 40 points of
+       process, passives, supply and temperature: every loop and step row met except
+       low_end_loop_gain at fs, 1.62 V, 125 C with either passive corner (34.0 and 35.8 dB),
+       stated in the datasheet.
    * - R13
      - The model was fitted without the divider.
      - medium
      - Fit with shrike_fb as the load.
-     - Not covered yet: the model is not built (signoff/pending, model_settling).
+     - Model bench at the five corners: settled output within 0.054 % of 2 x 0.40 V, as the
+       transistors' (row model_gain_error); settling within 10.2 % of the transistors' (row
+       model_settling).
    * - R14
      - make targets' arguments were loose.
      - low
@@ -130,8 +138,10 @@ Second review of the plan
    * - 2
      - A model with a constant beta leaves out the pole of R1 || R2 with C_INN.
      - high
-     - Fit the gain-2 loop gain with the divider driving the real INN; A(s) is GAIN times it.
-     - Not covered yet: the model is not built (signoff/pending).
+     - Fit the gain-2 loop gain with the divider driving the real INN; A(s) is T over the
+       divider's measured ratio, and the loop closes at that ratio.
+     - Row model_settling: 6.0 to 10.2 % at the five corners; the model's p2 (21 to 28 MHz)
+       holds the divider's pole with R_Z C_X and the mirror's.
 
 Review of the plan for the layout and model work
 ------------------------------------------------
@@ -158,19 +168,78 @@ Review of the plan for the layout and model work
    * - L3
      - The model's fault would change nothing that is simulated.
      - medium
-     - The fault patches the layout script or a schematic block, with a project row on a model
-       figure.
-     - Not covered yet: comes with the model (signoff/pending, model_fault).
+     - The fault patches a schematic block (shrike_fb, a segment below the tap, gain 4/3),
+       with a project row on the model's settled output.
+     - Planted fault fb_segment caught by row model_gain_error (33.3 % at tt against 1 %).
    * - L4
      - The project judges the rows itself in shrike/results.py.
      - medium
      - Take each row's status from signoff's report.
-     - Not covered yet: the README's table is still written by shrike/results.py.
+     - shrike/results.py copies each status from spec/table.md and report.json;
+       tests/test_results.py checks that a row that signoff marks missed is printed missed
+       whatever its figure.
    * - L5
      - Test inputs have no tests/cases/.
      - low
      - Planted fault patches moved to tests/cases/.
-     - tests/cases/ holds the five patches.
+     - tests/cases/ holds the five patches of the planted faults.
+
+Review of the model and datasheet work
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - M1
+     - The loop bench's fitted zero sits 4 to 5 times above its fitted second pole at every
+       corner, though the design puts the zero on the output pole: a pole cancelled by a zero
+       leaves a fit free to place the pair anywhere.
+     - medium
+     - The model asks only for what the step sees: one pole and one zero beyond the dominant
+       pole, fitted to 1/(1 + T) up to 4 times the crossover; the model says what each stands
+       for.
+     - Model bench: error 6.0 to 10.2 % at the five corners; a fit of ln T itself missed by up
+       to 27 % (design failures, section 14). pytest recovers a known loop with the zero in
+       either half-plane.
+   * - M2
+     - make model at a corner outside the lock (ff at 1.8 V and 27 C) has no CI figures to
+       stand in.
+     - medium
+     - make model runs the model bench's block simulations at its own corner first.
+     - make model GAIN=2 VSTEP=0.5 CORNER=ff on commit 0eefe34 (datasheet, The model).
+   * - M3
+     - Bad arguments of make model: GAIN 0 or not a number, an unknown corner, a VSTEP past
+       the supply.
+     - low
+     - One-line error and exit status 2 before any simulation; GAIN below 1 refused; any
+       other GAIN closes the same open loop at 1/GAIN, which the command says.
+     - pytest (tests/test_model.py): each bad argument, a GAIN of 4, exit before any run.
+   * - M4
+     - A step that leaves the input or output range would be answered linearly.
+     - medium
+     - The model bench measures both ranges at its corner; a follower that still follows at
+       DC with a starved tail ends the input range.
+     - pytest: a step past the range is refused with its reason; a starved tail ends the
+       input range. Model bench at ss_cold: the input range ends at 0.8 V.
+   * - M5
+     - make sim printed about 40 raw figures in bench order.
+     - low
+     - The rows' figures first, with units and tags, then the rest.
+     - make sim at tt; tests/test_sim.py.
+   * - M6
+     - Two poles and a zero cannot follow the transistors' slow tail at ss_cold (a component
+       of about 55 ns after the overshoot), so an overshoot near the 0.1 % band decides the
+       settling time.
+     - medium
+     - None beyond the fit of M1: the model's overshoot at ss_cold stays inside the band and
+       its error there is 6.0 %.
+     - Model bench at the five corners.
 
 Repairs after the first cut
 ---------------------------
@@ -203,8 +272,8 @@ Repairs after the first cut
    * - W4
      - Pending lacked the faults not built yet.
      - low
-     - model_fault added; the layout fault is built.
-     - signoff/pending in the CI run.
+     - model_fault added until the fault came with the model; the layout fault is built.
+     - signoff/pending in the CI run holds no fault.
    * - W5
      - The reference's loop stability was not shown.
      - high

@@ -27,6 +27,7 @@ BAND = 1e-3  # settling band, relative to the final value
 FINAL_WINDOW = 100e-9  # s, the final value's window at the record's end
 NOISE_BAND = (10.0, 100e6)  # Hz, output noise integrated over the .noise sweep
 RANGE_ERROR = 5e-3  # V, the error that bounds the input and output ranges
+SUPPLY_SHIFT = 0.02  # the follower's supply current move that bounds the input range
 LIVE_IB = 1e-6  # A, least I_B of a live reference
 
 
@@ -283,8 +284,16 @@ def fit(folder: Path, op: dict) -> tuple[Model, dict]:
     noise = read_wrdata(folder / "model_noise.dat")
     vn_white, corner = noise_fit(noise[:, 0], noise[:, 1])
 
+    # the input range ends where the follower errs or where its tail current starves, which
+    # a DC error alone hides: a starved pair still follows at DC, with no bandwidth
     inputs = read_wrdata(folder / "model_in_range.dat")
-    in_low, in_high = span(inputs[:, 0], inputs[:, 1] - inputs[:, 0] - (op["vfollow"] - 0.2), 0.5)
+    if inputs.shape[1] != 3:
+        raise ModelError("model_in_range.dat needs the input, V(OUT) and I(VDD) of the follower")
+    vin_sweep, follow, supply = inputs.T
+    supply_mid = np.interp(0.5, vin_sweep, supply)
+    starved = np.abs(supply / supply_mid - 1) / SUPPLY_SHIFT * RANGE_ERROR
+    follow_error = np.abs(follow - vin_sweep - (op["vfollow"] - 0.2))
+    in_low, in_high = span(vin_sweep, np.maximum(follow_error, starved), 0.5)
     outputs = read_wrdata(folder / "model_out_range.dat")
     ideal = a0 * (outputs[:, 0] + vos) / (1 + a0 * beta)
     out_low, out_high = span(outputs[:, 1], outputs[:, 1] - ideal, op["vout"])

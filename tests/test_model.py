@@ -181,3 +181,40 @@ def test_bad_arguments_exit_before_any_simulation(capsys):
     assert m.predict_main(["--vstep", "1.9"]) == 2
     lines = capsys.readouterr().err.strip().splitlines()
     assert len(lines) == 3 and all(line.startswith("make model: ") for line in lines)
+
+
+def write_blocks(folder, supply_drop_from=0.8):
+    s = control.TransferFunction.s
+    loop = 1000 / ((1 + s / (2 * math.pi * 8e3)) * (1 + s / (2 * math.pi * 25e6)))
+    f = np.logspace(1, 10, 451)
+    t_loop = loop(2j * math.pi * f)
+    np.savetxt(folder / "model_loop.dat", np.column_stack([f, t_loop.real, t_loop.imag]))
+    np.savetxt(folder / "model_slew.dat", np.column_stack(ramp_trace(10e6, 15e6)))
+    np.savetxt(folder / "model_noise.dat",
+               np.column_stack([f, 25e-9 * np.sqrt(1 + 1e4 / f), 50e-9 * np.ones(f.size)]))
+    sweep = np.arange(0, 2.0001, 0.04)
+    supply = np.where(sweep > supply_drop_from, -180e-6 * 0.9, -180e-6)
+    np.savetxt(folder / "model_in_range.dat", np.column_stack([sweep, sweep + 1e-4, supply]))
+    sweep = np.arange(0, 0.9001, 0.02)
+    out = np.clip(2 * sweep, 0.05, 1.6)
+    np.savetxt(folder / "model_out_range.dat", np.column_stack([sweep, out]))
+
+
+def test_fit_of_known_block_output(tmp_path):
+    write_blocks(tmp_path)
+    values = m.read_log(LOG.replace("op vout = 0.7998", "op vout = 0.8")
+                        .replace("op vfb = 0.3999", "op vfb = 0.4"))
+    amp, fitted = m.fit(tmp_path, values)
+    assert amp.beta == pytest.approx(0.5)
+    assert amp.a0 == pytest.approx(2000, rel=1e-3)
+    assert amp.p2_hz == pytest.approx(25e6, rel=0.02)
+    assert (amp.sr_rise, amp.sr_fall) == pytest.approx((10e6, 15e6), rel=1e-3)
+    assert amp.vn_white == pytest.approx(25e-9, rel=1e-3)
+    assert amp.in_high == pytest.approx(0.8)
+    assert (amp.out_low, amp.out_high) == pytest.approx((0.08, 1.6), abs=0.021)
+
+
+def test_a_starved_tail_ends_the_input_range(tmp_path):
+    write_blocks(tmp_path, supply_drop_from=0.6)
+    amp, _ = m.fit(tmp_path, m.read_log(LOG))
+    assert amp.in_high == pytest.approx(0.6)

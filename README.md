@@ -26,7 +26,7 @@ from the design review. Each row simulates the extracted core (Magic's extractio
 shrike_core, capacitance only) with the reference and the divider on their schematics; signoff
 prints such rows as "on the schematic" because those two blocks are not drawn.
 
-The table comes from the whole sign-off run of `.ci/run` (`make test`) on commit 2b0e6de.
+The table comes from the whole sign-off run of `.ci/run` (`make test`) on commit 0eefe34.
 `python3 -m shrike.results --readme README.md` writes it into this file from what that run left
 in build/signoff/shrike/. The limit, worst figure and status of each row are signoff's, from
 spec/table.md, and a row that signoff lists as pending in report.json is marked so. The tt
@@ -45,7 +45,7 @@ figure comes from spec/values.csv, and the core's view from the netlist that the
 | function_tt | at most 500 ns | 103.21 | 103.21 (tt) | met on the schematic | extracted |
 | supply_current | at most 280 uA | 180.18 | 180.18 (tt) | met on the schematic | extracted |
 | startup | at least 1 uA | 10.003 | 6.4974 (ss_cold) | met on the schematic | extracted |
-| model_settling | at most 15 % |  |  | not measured, pending |  |
+| model_settling | at most 15 % | 8.533 | 10.18 (ff_cold) | met on the schematic | extracted |
 | noise | at most 30 nV/rtHz | 30.346 | 38.909 (ff_hot) | missed on the schematic (stretch) | extracted |
 | pm_top | at most 180 deg | 72.346 | 75.66 (ss_cold) | met on the schematic (stretch) | extracted |
 | low_end_loop_gain | at least 40 dB | 60.803 | 54.115 (ff_hot) | met on the schematic | extracted |
@@ -53,13 +53,15 @@ figure comes from spec/values.csv, and the core's view from the netlist that the
 | settle_accuracy | at most 1 % | 0.00083867 | 0.015515 (ss_hot) | met on the schematic | extracted |
 | pm_gain2 | at least 55 deg | 66.457 | 61.809 (ss_hot) | met on the schematic | extracted |
 | reference_ringing | at most 1 crossings | 1 | 1 (tt) | met on the schematic | extracted |
+| model_gain_error | at most 1 % | 0.0255 | 0.053375 (ff_hot) | met on the schematic | extracted |
 <!-- end of results -->
 
 The same run gives pm_spread_deg = pm_top - pm = 7.95 deg (75.66 deg at ss_cold less 67.71 deg
 at ss_hot), which meets the specification's stretch target of 8 deg on the extracted core. Input
-noise misses its stretch target at three corners. The run's verdict is SIGNOFF OPEN for each of
-the four configurations: what is not met or not built yet stands in `signoff/pending`, with its
-reason and best figure.
+noise misses its stretch target at three corners. The verdict of signoff/shrike.toml is SIGNOFF
+PASS. The other three configurations end SIGNOFF OPEN: what they miss stands in
+`signoff/pending`, with its reason and best figure. doc/datasheet.rst gives the macro's
+characteristics, the baseline, the model's agreement and the PVT grid.
 
 The drawn core (shrike_core.toml, kind analog) passes KLayout's and Magic's DRC, netgen's LVS
 and the extraction, and its planted layout fault is caught by lvs. Its area is 8385 um2.
@@ -83,14 +85,23 @@ On a fresh machine, from the project's root:
     make sim CORNER=ss VDD=1.62 TEMP=-40
     make layout                   # draws the core, extracts it and runs LVS
     make test                     # the test command: pytest, the layout, every configuration
+    make model GAIN=2 VSTEP=0.5 CORNER=ff
+    make baseline                 # phase-margin spread, product against a fixed-gate copy
+    make grid                     # loop and step at 40 PVT points
+    make plots                    # the datasheet's plots, after make baseline
 
 `make sim` makes a Python environment in build/venv (numpy, scipy, control, matplotlib,
 pytest and klayout from PyPI), draws the core, and prints each figure tagged schematic or
 extracted (the core's view). CORNER is a corner of the limits (tt, ss_cold, ss_hot, ff_cold,
 ff_hot) or a bare process (tt, ss, ff, sf, fs; res and cap typical, 1.8 V and 27 C unless VDD
-and TEMP are given); an unknown name is refused. `make gds` draws the core alone into
+and TEMP are given); an unknown name is refused. The rows' figures print first, each
+with its unit, and the bench's other figures after. `make gds` draws the core alone into
 build/gds/shrike_core.gds, and `make layout-png` redraws the layout's picture in doc/.
-`make baseline` and `make model` are not built yet.
+
+`make model` fits the Python model of errors and noise from block simulations at CORNER
+(its default is tt, GAIN 2 and VSTEP 0.25 V, the input step from 0.15 V) and prints its
+settled output, its error against GAIN times the input and its settling time, each tagged
+model. `make baseline`, `make grid` and `make plots` record what doc/datasheet.rst quotes.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen, the sky130A kit under
 $PDK_ROOT, and `signoff`, the project's sign-off. `make test` runs `signoff run` on every
@@ -101,10 +112,10 @@ signed off.
 
 | path | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: shrike_bias (reference), shrike_pair, shrike_stage2, shrike_replica, shrike_core, shrike_fb (gain-2 divider), shrike_amp (the macro) |
-| benches/ | plain ngspice decks: ac, loop, slew, step, offset, supply, startup, noise, headroom, core_ac (the core alone) |
+| cells/ | one block a file, hand-written SPICE: shrike_bias (reference), shrike_pair, shrike_stage2, shrike_replica, shrike_core, shrike_fb (gain-2 divider), shrike_amp (the macro); shrike_stage2_fixed, the fixed-gate second stage of make baseline's copy |
+| benches/ | plain ngspice decks: ac, loop, slew, step, offset, supply, startup, noise, headroom, core_ac (the core alone), model (the model's block simulations) |
 | layout/ | shrike_core.py, the klayout.db script that draws the core and its picture |
-| shrike/ | Python: extract (phase margin and settling extractors, the benches' post scripts), corners and sim (`make sim`), results (the table above) |
+| shrike/ | Python: extract (phase margin and settling extractors, the benches' post scripts), model (the model, its bench and `make model`), corners and sim (`make sim`), baseline, grid, results (the table above) |
 | tests/ | pytest; tests/cases: the planted faults that signoff's faults check applies to a copy |
 | signoff/ | shrike.toml (every row, the core extracted), shrike_core.toml (drc, lvs, pex of the drawn core), shrike_margins.toml and shrike_cross.toml (margins and crossings), shrike.limits.toml (the specification's locked limits), pending |
-| doc/ | design_review.rst (each design-review finding, its failing case and the test that covers it), failures.md, the layout's picture |
+| doc/ | datasheet.rst, design_review.rst (each design-review finding, its failing case and the test that covers it), failures.md, plots.py and the plots it makes, the layout's picture |
