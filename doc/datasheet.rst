@@ -210,20 +210,22 @@ sits at 0.8 V. Its output noise from 10 Hz to 100 MHz is 200 to 337 uV rms again
 flicker corner while the circuit's rises beyond the loop's bandwidth.
 
 ``make model GAIN=2 VSTEP=0.5 CORNER=ff`` (ff, 1.8 V, 27 C, res and cap typical) runs the
-block simulations at that corner first and prints, on commit 0eefe34:
+block simulations at that corner first and prints, on commit f99c8a3:
 
 ::
 
-    model.input_v = 0.15 to 0.65 V  (model)
-    model.settled_v = 1.29941 V  (model)
-    model.error_mv = -0.5868 mV  (model, against 2 x 0.65 V)
-    model.error_pct = -0.04514 %  (model)
-    model.settle_ns = 146.2 ns  (model, to 0.1 % of its final value)
-    model.out_noise_uv = 260.6 uV rms  (model, 10 Hz to 100 MHz)
+    model.input_v = 0.15 to 0.65 V  (model, fitted with the core extracted)
+    model.settled_v = 1.29941 V  (model, fitted with the core extracted)
+    model.error_mv = -0.5868 mV  (model, fitted with the core extracted; against 2 x 0.65 V)
+    model.error_pct = -0.04514 %  (model, fitted with the core extracted)
+    model.settle_ns = 146.5 ns  (model, fitted with the core extracted; to 0.1 % of its final value)
+    model.out_noise_uv = 260.5 uV  (model, fitted with the core extracted; rms, 10 Hz to 100 MHz)
 
 GAIN must be 1 or more. A GAIN other than 2 closes the same open loop, measured with the
 product's 80 kohm divider, at beta = 1/GAIN, which the command says. A step whose input or
-settled output leaves the ranges above is refused with the reason, not answered linearly.
+settled output leaves the ranges above is refused with the reason, not answered linearly: at
+the same corner, GAIN=4 VSTEP=0.5 gives "the output at 2.597 V lies outside the output range,
+0.0445 V to 1.76 V" and exit status 1.
 
 PVT grid
 --------
@@ -231,7 +233,7 @@ PVT grid
 ``make grid`` runs the loop and step benches, on the extracted core, at 40 points: processes tt,
 ss, ff, sf and fs; res and cap both low and both high; 1.62 and 1.98 V; -40 and 125 C. Each
 point is judged by signoff against the same rows as the five corners. The run on commit 0eefe34
-took 8 minutes. Every row holds at every point except low_end_loop_gain, the loop gain at gain
+took 9 minutes. Every row holds at every point except low_end_loop_gain, the loop gain at gain
 2 with INP at 0.15 V (at least 40 dB), at two points:
 
 ==================  =======  ==========  ======  =======  ==============  ============
