@@ -11,7 +11,7 @@ temperature. A beta-multiplier reference on res_high_po, with its own start-up c
 both stages. There is no trim and no logic. The enable is a pin.
 
 Unless stated otherwise, every figure comes from the whole sign-off run of ``.ci/run`` (``make
-test``) on commit 0eefe34, with the core (both stages, the nulling device and the replica)
+test``) on commit 34cdd16, with the core (both stages, the nulling device and the replica)
 simulated from Magic's extraction of its layout (capacitance only) and the reference and the
 feedback divider on their schematics. "Five corners" are those of the specification's limits:
 
@@ -188,7 +188,7 @@ same corner with the bias, the extracted core and the divider:
   gain-2 sweep stays within 5 mV of the model's line.
 
 The same bench runs the transistor step (as the step bench) and prints the model's settling
-time against it. The CI run on commit 0eefe34:
+time against it. The CI run on commit 34cdd16:
 
 ========  ===========  ============  =======  ========  ======  ======  =========  =========
 corner    model (ns)   transistors   error    A0 (dB)   GBW     p2      z          SR +/-
@@ -196,7 +196,7 @@ corner    model (ns)   transistors   error    A0 (dB)   GBW     p2      z       
 ========  ===========  ============  =======  ========  ======  ======  =========  =========
 tt        112.0        103.2         8.5 %    70.3      15.8    24.1    67.3       13.8/16.1
 ss_cold   116.3        109.7         6.0 %    69.4      12.2    22.2    64.5       8.1/11.9
-ss_hot    107.5        97.9          9.8 %    69.8      19.9    24.8    67.5       22.3/23.7
+ss_hot    106.6        97.9          8.8 %    69.8      19.9    25.0    67.3       22.3/23.7
 ff_cold   88.3         80.2          10.2 %   70.3      21.5    27.9    77.2       15.7/18.0
 ff_hot    134.4        123.1         9.2 %    69.4      12.1    20.8    59.7       12.7/14.0
 ========  ===========  ============  =======  ========  ======  ======  =========  =========
@@ -206,7 +206,7 @@ later than the transistors because the tanh transfer leaves it a little slower o
 than the pair. Its settled output lies within 0.054 % of 2 x 0.40 V at every corner, as do the
 transistors'. A0 is 3.0 to 3.4 dB under the ac bench's because the divider loads OUT and OUT
 sits at 0.8 V. Its output noise from 10 Hz to 100 MHz is 200 to 337 uV rms against 224 to
-381 uV from the transistors' .noise, 10 to 12 % low, since the model's density is white with a
+382 uV from the transistors' .noise, 10 to 12 % low, since the model's density is white with a
 flicker corner while the circuit's rises beyond the loop's bandwidth.
 
 ``make model GAIN=2 VSTEP=0.5 CORNER=ff`` (ff, 1.8 V, 27 C, res and cap typical) runs the

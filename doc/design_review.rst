@@ -4,7 +4,7 @@ shrike-amp: design review
 The design reviews of shrike-amp found the faults below, each with a failing case that could be
 shown. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it with what that run showed. "The CI run" is the whole run of
-``.ci/run`` (``make test``) on commit 0eefe34 (equal, figure for figure, to that of 2b0e6de): figures of the rows of signoff/shrike.toml are on
+``.ci/run`` (``make test``) on commit 34cdd16 (its rows equal, figure for figure, those of the run of 2b0e6de): figures of the rows of signoff/shrike.toml are on
 the extracted core with the reference and the divider on their schematics; those of
 signoff/shrike_margins.toml are on the schematic; those of signoff/shrike_cross.toml on the
 extracted core. Severity is high where a row of the specification or the circuit's function
@@ -212,7 +212,7 @@ Review of the model and datasheet work
        stand in.
      - medium
      - make model runs the model bench's block simulations at its own corner first.
-     - make model GAIN=2 VSTEP=0.5 CORNER=ff on commit 0eefe34 (datasheet, The model).
+     - make model GAIN=2 VSTEP=0.5 CORNER=ff on commit f99c8a3 (datasheet, The model).
    * - M3
      - Bad arguments of make model: GAIN 0 or not a number, an unknown corner, a VSTEP past
        the supply.

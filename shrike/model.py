@@ -189,7 +189,8 @@ def fit_loop_gain(f, loop) -> dict:
 
 
 def slew_rates(t, v, t_rise: float, t_fall: float, window: float = 2e-9) -> tuple[float, float]:
-    """Steepest rise after t_rise and steepest fall after t_fall, V/s, over a 2 ns window."""
+    """Steepest rise after t_rise and steepest fall after t_fall, V/s, each slope taken over
+    twice the window."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.size < 10 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):

@@ -26,7 +26,7 @@ from the design review. Each row simulates the extracted core (Magic's extractio
 shrike_core, capacitance only) with the reference and the divider on their schematics; signoff
 prints such rows as "on the schematic" because those two blocks are not drawn.
 
-The table comes from the whole sign-off run of `.ci/run` (`make test`) on commit 0eefe34.
+The table comes from the whole sign-off run of `.ci/run` (`make test`) on commit 34cdd16.
 `python3 -m shrike.results --readme README.md` writes it into this file from what that run left
 in build/signoff/shrike/. The limit, worst figure and status of each row are signoff's, from
 spec/table.md, and a row that signoff lists as pending in report.json is marked so. The tt
