@@ -15,7 +15,7 @@ from matplotlib.figure import Figure
 from shrike.corners import limits_corners
 from shrike.extract import read_loop, read_step, read_wrdata
 from shrike.results import core_view, spec_rows
-from shrike.sim import parse_items
+from shrike.sim import bench_line, parse_items
 
 CONFIG = "signoff/shrike.toml"
 LIMITS = "signoff/shrike.limits.toml"
@@ -64,14 +64,13 @@ def read_figures(lines: list[str], benches: list[str], corners: list[str]) -> di
     have printed figures."""
     figures: dict = {}
     for line in lines:
-        label, colon, rest = line.partition(": ")
-        words = label.split(" ")
-        if not colon or len(words) != 2 or words[0] not in benches or words[1] not in corners:
+        m = bench_line(line)
+        if not m or m["mismatch"] or m["bench"] not in benches or m["corner"] not in corners:
             continue
-        items = parse_items(rest)
+        items = parse_items(m["rest"])
         if items is None:
-            raise PlotError(f"{label} failed: {rest}")
-        figures[tuple(words)] = {name: float(value) for name, value, _ in items}
+            raise PlotError(f"{m['bench']} {m['corner']} failed: {m['rest']}")
+        figures[(m["bench"], m["corner"])] = {name: float(value) for name, value, _ in items}
     missing = [f"{b} at {c}" for b in benches for c in corners if (b, c) not in figures]
     if missing:
         raise PlotError(f"no figures for {', '.join(missing)}")

@@ -3,14 +3,13 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from shrike.corners import limits_corners
-from shrike.sim import SimError, core_tag, parse_items
+from shrike.sim import SimError, bench_line, core_tag, parse_items, row_line
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 BENCHES = ("ac", "loop", "slew", "step")
@@ -25,8 +24,6 @@ COPY = "build/baseline"
 PM_ROW = "pm"
 RZ_FIGURE = "rzgm6_a"
 
-_BENCH_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<mismatch> mismatch)?: (?P<rest>.*)$")
-_ROW_LINE = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): ")
 
 
 class BaselineError(Exception):
@@ -186,7 +183,7 @@ def bench_figure(lines: list[str], bench: str, figure: str, corners=CORNERS) -> 
     """A bench's printed figure at each corner, from signoff sim's lines "BENCH CORNER: ..."."""
     out: dict[str, float] = {}
     for line in lines:
-        m = _BENCH_LINE.match(line.rstrip("\n"))
+        m = bench_line(line)
         if not m or m["bench"] != bench or m["mismatch"]:
             continue
         items = parse_items(m["rest"])
@@ -211,13 +208,13 @@ def run_problems(lines: list[str], status: int, benches, corners=CORNERS) -> tup
     seen: set[tuple[str, str]] = set()
     for line in lines:
         line = line.rstrip("\n")
-        m = _BENCH_LINE.match(line)
+        m = bench_line(line)
         if m and m["bench"] in benches:
             seen.add((m["bench"], m["corner"]))
             if parse_items(m["rest"]) is None:
                 problems.append(f"{m['bench']} at {m['corner']}: {m['rest']}")
             continue
-        r = _ROW_LINE.match(line)
+        r = row_line(line)
         if r and not r["status"].startswith("met"):
             missed.append(line)
     for bench in benches:

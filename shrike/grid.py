@@ -13,7 +13,7 @@ from pathlib import Path
 
 from shrike.corners import PROCESSES
 from shrike.results import core_view, spec_rows
-from shrike.sim import parse_items
+from shrike.sim import bench_line, parse_items, row_line
 
 CONFIG = "signoff/shrike.toml"
 GRID = Path("build/grid")
@@ -27,8 +27,6 @@ SUPPLIES = (1.62, 1.98)
 TEMPERATURES = (-40.0, 125.0)
 
 STATUSES = ("met", "missed", "measured", "not measured")
-_ROW = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[^:]+): (?P<text>.*)$")
-_BENCH = re.compile(r"^(?P<bench>\S+) (?P<point>\S+): (?P<rest>.*)$")
 _LIMIT = re.compile(r"\((at (?:least|most) [^)]*)\)")
 
 
@@ -80,15 +78,16 @@ def read_point(lines: list[str], rc: int, point: str, rows: list[dict], root: Pa
     verdicts: dict[str, tuple[str, str]] = {}
     for line in lines:
         line = line.rstrip("\n")
-        row = _ROW.match(line)
+        row = row_line(line)
         if row:
             status = row["status"].removesuffix(" on the schematic")
             if status not in STATUSES:
                 problems.append(f"unread row line: {line!r}")
             verdicts[row["name"]] = (status, row["text"])
             continue
-        bench = _BENCH.match(line)
-        if bench and bench["bench"] in BENCHES and bench["point"] == point:
+        bench = bench_line(line)
+        if (bench and bench["bench"] in BENCHES and bench["corner"] == point
+                and not bench["mismatch"]):
             items = parse_items(bench["rest"])
             if items is None:
                 messages[bench["bench"]] = bench["rest"]

@@ -18,13 +18,24 @@ SIM_CORNER = "sim"
 _LAST = re.compile(
     r"^Not a sign-off\. (?:Schematic of (?P<cells>[^;]+)|Configured netlists); "
     r"runs in (?P<dir>\S+)\s*$")
-_BENCH_LINE = re.compile(rf"^(?P<bench>\S+) {SIM_CORNER}(?: mismatch)?: (?P<rest>.*)$")
+_BENCH_LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+?)(?P<mismatch> mismatch)?: (?P<rest>.*)$")
+_ROW_LINE = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[^:]+): (?P<text>.*)$")
 _ITEM = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)=(?P<value>.+)$")
 _SPREAD = re.compile(r"^(?P<lo>.+?)\.\.(?P<hi>.+?)\(sigma (?P<sigma>[^)]+)\)$")
 
 
 class SimError(Exception):
     """signoff sim's output lacks a figure or cannot be read."""
+
+
+def bench_line(line: str) -> re.Match | None:
+    """A "BENCH CORNER: ..." line of signoff sim, with groups bench, corner, mismatch, rest."""
+    return _BENCH_LINE.match(line.rstrip("\n"))
+
+
+def row_line(line: str) -> re.Match | None:
+    """A "row NAME, STATUS: ..." line of signoff sim, with groups name, status, text."""
+    return _ROW_LINE.match(line.rstrip("\n"))
 
 
 def corner_toml(config: str, corner: dict, argv_note: str) -> str:
@@ -101,8 +112,8 @@ def collect(lines: list[str], benches: list[str], specs: list[dict], core: str,
     problems: list[str] = []
     printed: dict[str, list[tuple[str, str, str | None]]] = {}
     for line in lines:
-        m = _BENCH_LINE.match(line.rstrip("\n"))
-        if not m or m["bench"] not in benches:
+        m = bench_line(line)
+        if not m or m["bench"] not in benches or m["corner"] != SIM_CORNER:
             continue
         items = parse_items(m["rest"])
         if items is None:
@@ -210,8 +221,9 @@ def main(argv: list[str] | None = None) -> int:
     assert proc.stdout is not None
     for line in proc.stdout:
         lines.append(line)
-        m = _BENCH_LINE.match(line.rstrip("\n"))
-        if m and m["bench"] in args.benches and parse_items(m["rest"]) is not None:
+        m = bench_line(line)
+        if (m and m["bench"] in args.benches and m["corner"] == SIM_CORNER
+                and parse_items(m["rest"]) is not None):
             continue
         sys.stderr.write(line)
         sys.stderr.flush()

@@ -201,7 +201,8 @@ Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the
 
 - Seen: with the two poles and the zero fitted to the gain-2 loop gain T itself, the model's
   settling time was 6 to 27 % over the transistors' at the five corners (`signoff sim
-  signoff/shrike.toml model` on the extracted core), worst at ss_cold (139 ns against 110 ns).
+  signoff/shrike.toml model` on the extracted core, on the tree before commit 0eefe34), worst
+  at ss_cold (139 ns against 110 ns).
   The fit also moved between two minima at ss_hot and ff_cold, with the zero in either
   half-plane.
 - Cause: at 0.1 % of 0.8 V the settling time turns on a tail of a few hundred microvolts. A fit
@@ -217,7 +218,8 @@ Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the
 
 ## 15. The model bench took three minutes a corner
 
-- Seen: the model's block simulations ran in 16 s from a shell and in 170 s under signoff.
+- Seen: the model's block simulations at tt, on the tree before commit 0eefe34, ran in 16 s
+  from a shell and in 170 s under signoff.
 - Cause: signoff starts ngspice with `set ngbehavior=hsa`, under which every point of a DC sweep
   restarts with gmin stepping; the two range sweeps at 5 mV steps took 140 s.
 - Fix: the sweeps step by 40 mV (input) and 20 mV (output). The bench takes about 45 s a corner.
