@@ -4,9 +4,9 @@
 *   B  gain 2, INP 0.40 V (the step's end, supply)
 *   C  gain 2, INP 0.15 V (the step's start, below the saturated range, printed only)
 *   D, E  follower, INP 0.25 V and 0.6 V (the ends of the input pair's saturated range)
-* The R_Z target 4.41 is 1 + (CL + C_X)/Cc + C_X CL/Cc^2 with Cc = 1.09 pF and C_X = 0.6 pF
-* (Cgg of M6 and Mz's source side at tt). At B the divider takes up to 13 % of I7 from M6, so
-* rzgm6_b is printed but not judged. inp_sat_high_v = 0.7 V means saturated up to the sweep's end.
+* The R_Z target 3.43 is (W/L)6/(W/L)z, the ratio that the replica must hold. At B the divider
+* takes up to 13 % of I7 from M6, so rzgm6_b is printed but not judged. inp_sat_high_v = 0.7 V
+* means saturated up to the sweep's end.
 .include cells/shrike_amp.spice
 VDD vdd 0 {vdd}
 * on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)
@@ -101,7 +101,7 @@ let rza = @m.xa.xcore.x2.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xa.xcore.x2.xmz
 let rzb = @m.xb.xcore.x2.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xb.xcore.x2.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
 echo "rzgm6_a = $&rza"
 echo "rzgm6_b = $&rzb"
-let erz = abs(rza/4.41 - 1)*100
+let erz = abs(rza/3.43 - 1)*100
 echo "rzgm6_err_pct = $&erz"
 * R1: the follower swept
 save outa inpa @m.xa.xcore.x1.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xa.xcore.x1.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]

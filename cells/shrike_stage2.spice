@@ -5,20 +5,24 @@
 XM7 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=2 ad=139.2 as=139.2 pd=960.58 ps=960.58 nf=24
 
 * common source
-* gm6 2.3 mS at tt (gm/Id 19). L 0.8 with W/L 187 keeps Vgs6, and with it X, low enough that the
-* input pair stays saturated at INP 0.15 V and 1.62 V. Its gate (0.57 pF) is most of C_X.
-XM6 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.8 ad=43.5 as=43.5 pd=300.58 ps=300.58 nf=24
+* gm6 2.3 mS at tt (gm/Id 19). W/L 165 keeps Vgs6, and with it X, low enough that the input
+* pair stays saturated at INP 0.15 V and 1.62 V. L 1 rather than 0.8 for its gds, which sets
+* the second stage's gain. Its gate (0.72 pF) is most of C_X.
+XM6 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=165 l=1 ad=47.85 as=47.85 pd=330.58 ps=330.58 nf=24
 
-* miller capacitor, 1.09 pF at 2 fF/um2; top plate on OUT
-* 1.09 rather than 1 pF lowers UGB most where it is highest, which narrows the phase-margin
-* spread over the corners.
-XCC OUT Y sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+* miller capacitor, 2.31 pF at 2 fF/um2; bottom plate on OUT
+* About twice the former Cc for twice gm1, so UGB holds, and 3 % more than that for the gain-2
+* phase margin at ss_hot. The MIM lies over the device rows, so its bottom plate (met3), with
+* the larger parasitic, goes on OUT, where it adds to the load, and not on Y.
+XCC Y OUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * nulling device, triode at Vds 0, gate from the replica
-* R_Z gm6 = (W/L)6/(n (W/L)z) = 187.5/41.5 over n, near 4.41 at every corner, where the zero
-* sits on the output pole: 1 + (CL + C_X)/Cc + C_X CL/Cc^2 with C_X 0.6 pF. Body on X, its
-* source, in an isolated p-well, as Mzr has its body on its source.
-XMZ Y VZ X X sky130_fd_pr__nfet_01v8_lvt w=33.2 l=0.8 ad=9.628 as=9.628 pd=66.98 ps=66.98 nf=8
+* R_Z gm6 = (W/L)6/(n (W/L)z) = 165/48.1 over n, 3.2 to 3.6 over the corners. The zero sits on
+* the output pole at 1 + (CL + C_X)/Cc + C_X CL/Cc^2 = 2.9 (C_X 1.0 pF and CL 2.36 pF on the
+* drawn core); one finger fewer than that puts it 15 % under the pole, whose lead covers the
+* divider's pole at gain 2. Body on X, its source, in an isolated p-well, as Mzr has its body on
+* its source. M6's finger width.
+XMZ Y VZ X X sky130_fd_pr__nfet_01v8_lvt w=48.125 l=1 ad=13.9562 as=13.9562 pd=96.83 ps=96.83 nf=7
 
 * OUT to VSS when disabled
 XMOD OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

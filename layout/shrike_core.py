@@ -12,45 +12,48 @@ import klayout.db as db
 DEVICES = [
     # name    model            W      L      fingers  drain   gate    source  body
     ("MPB",   "pfet_01v8",     40,    2,     2,       "PB",   "PB",   "VDD",  "VDD"),
-    ("M5",    "pfet_01v8",     80,    2,     4,       "TAIL", "PB",   "VDD",  "VDD"),
-    ("M1",    "pfet_01v8_lvt", 40,    2,     8,       "D1",   "INN",  "TAIL", "VDD"),
-    ("M2",    "pfet_01v8_lvt", 40,    2,     8,       "X",    "INP",  "TAIL", "VDD"),
-    ("M3",    "nfet_01v8_lvt", 23.2,  2.5,   8,       "D1",   "D1",   "VSS",  "VSS"),
-    ("M4",    "nfet_01v8_lvt", 23.2,  2.5,   8,       "X",    "D1",   "VSS",  "VSS"),
+    ("M5",    "pfet_01v8",     160,   2,     8,       "TAIL", "PB",   "VDD",  "VDD"),
+    ("M1",    "pfet_01v8_lvt", 66,    1.65,  16,      "D1",   "INN",  "TAIL", "VDD"),
+    ("M2",    "pfet_01v8_lvt", 66,    1.65,  16,      "X",    "INP",  "TAIL", "VDD"),
+    ("M3",    "nfet_01v8_lvt", 46.4,  2.5,   16,      "D1",   "D1",   "VSS",  "VSS"),
+    ("M4",    "nfet_01v8_lvt", 46.4,  2.5,   16,      "X",    "D1",   "VSS",  "VSS"),
     ("MEN",   "nfet_01v8",     2,     0.15,  1,       "PB",   "EN",   "IB",   "VSS"),
     ("MPBU",  "pfet_01v8",     1,     0.15,  1,       "PB",   "EN",   "VDD",  "VDD"),
     ("MD1D",  "nfet_01v8",     1,     0.15,  1,       "D1",   "ENB",  "VSS",  "VSS"),
     ("MXD",   "nfet_01v8",     1,     0.15,  1,       "X",    "ENB",  "VSS",  "VSS"),
     ("M7",    "pfet_01v8",     480,   2,     24,      "OUT",  "PB",   "VDD",  "VDD"),
-    ("M6",    "nfet_01v8_lvt", 150,   0.8,   24,      "OUT",  "X",    "VSS",  "VSS"),
-    ("MZ",    "nfet_01v8_lvt", 33.2,  0.8,   8,       "Y",    "VZ",   "X",    "X"),
+    ("M6",    "nfet_01v8_lvt", 165,   1,     24,      "OUT",  "X",    "VSS",  "VSS"),
+    ("MZ",    "nfet_01v8_lvt", 48.125, 1,    7,       "Y",    "VZ",   "X",    "X"),
     ("MOD",   "nfet_01v8",     1,     0.15,  1,       "OUT",  "ENB",  "VSS",  "VSS"),
     ("M9",    "pfet_01v8",     40,    2,     2,       "VZ",   "PB",   "VDD",  "VDD"),
-    ("MZR",   "nfet_01v8_lvt", 12.45, 0.8,   3,       "VZ",   "VZ",   "R",    "R"),
-    ("M6R",   "nfet_01v8_lvt", 12.5,  0.8,   2,       "R",    "R",    "VSS",  "VSS"),
+    ("MZR",   "nfet_01v8_lvt", 13.75, 1,     2,       "VZ",   "VZ",   "R",    "R"),
+    ("M6R",   "nfet_01v8_lvt", 13.75, 1,     2,       "R",    "R",    "VSS",  "VSS"),
     ("MZD",   "nfet_01v8",     1,     0.15,  1,       "VZ",   "ENB",  "VSS",  "VSS"),
     # pair dummies: every terminal on VDD, so lvs drops them
-    ("MDUM",  "pfet_01v8_lvt", 20,    2,     4,       "VDD",  "VDD",  "VDD",  "VDD"),
+    ("MDUM",  "pfet_01v8_lvt", 16.5,  1.65,  4,       "VDD",  "VDD",  "VDD",  "VDD"),
 ]
 
 # Cc: cap_mim_m3_1, top plate (capm, met4) first
-CAPACITOR = ("XCC", "cap_mim_m3_1", 23.3, 23.3, "OUT", "Y")
+CAPACITOR = ("XCC", "cap_mim_m3_1", 34, 34, "Y", "OUT")
 
 # fingers on one diffusion, left to right, neighbours sharing a source or drain strip
 PMOS_ROWS = [
-    [[("M7", 6), ("M5", 2), ("MPB", 2), ("M7", 6)]],
-    [[("M7", 6), ("M9", 2), ("M5", 2), ("M7", 6)]],
+    [[("M7", 6), ("M5", 4), ("MPB", 2), ("M7", 6)]],
+    [[("M7", 6), ("M9", 2), ("M5", 4), ("M7", 6)]],
 ]
 PAIR_ROWS = [
-    [[("MDUM", 1)], [("M1", 2), ("M2", 4), ("M1", 2)], [("MDUM", 1)]],
-    [[("MDUM", 1)], [("M2", 2), ("M1", 4), ("M2", 2)], [("MDUM", 1)]],
+    [[("MDUM", 1)], [("M1", 4), ("M2", 8), ("M1", 4)], [("MDUM", 1)]],
+    [[("MDUM", 1)], [("M2", 4), ("M1", 8), ("M2", 4)], [("MDUM", 1)]],
 ]
-MIRROR_ROW = [[("M3", 2), ("M4", 4), ("M3", 4), ("M4", 4), ("M3", 2)]]
+MIRROR_ROWS = [
+    [[("M3", 2), ("M4", 4), ("M3", 4), ("M4", 4), ("M3", 2)]],
+    [[("M4", 2), ("M3", 4), ("M4", 4), ("M3", 4), ("M4", 2)]],
+]
 STAGE_ROW = [[("M6", 24), ("M6R", 2)]]
 SWITCH_ROW = [[("MEN", 1)], [("MD1D", 1), ("MXD", 1)], [("MOD", 1), ("MZD", 1)]]
 PSWITCH_ROW = [[("MPBU", 1)]]
-NULLING_ROW = [[("MZ", 8)]]
-REPLICA_ROW = [[("MZR", 3)]]
+NULLING_ROW = [[("MZ", 7)]]
+REPLICA_ROW = [[("MZR", 2)]]
 
 LAYERS = {
     "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -424,7 +427,7 @@ def build(path):
     canvas = Canvas("shrike_core")
 
     # device column between two channels of spines
-    rows = PMOS_ROWS + PAIR_ROWS + [MIRROR_ROW, STAGE_ROW, SWITCH_ROW, PSWITCH_ROW]
+    rows = PMOS_ROWS + PAIR_ROWS + MIRROR_ROWS + [STAGE_ROW, SWITCH_ROW, PSWITCH_ROW]
     column = max(Row.length(devices, islands) for islands in rows)
 
     def centred(islands):
@@ -449,9 +452,12 @@ def build(path):
                 {"X": "top", "R": "bottom"}, ["OUT", "VSS", "R"],
                 reach={"OUT": rx["OUT"], "VSS": lx["VSS"], "R": rx["R"]})
     y = stage.top + 1000
-    mirror = Row(canvas, devices, MIRROR_ROW, centred(MIRROR_ROW), y, {"D1": "top"}, ["D1", "X", "VSS"],
-                 reach={"D1": rx["D1"], "X": rx["X"], "VSS": lx["VSS"]})
-    y = mirror.top + 700
+    mirrors = []
+    for islands in MIRROR_ROWS:
+        mirror = Row(canvas, devices, islands, centred(islands), y, {"D1": "top"}, ["D1", "X", "VSS"],
+                     reach={"D1": rx["D1"], "X": rx["X"], "VSS": lx["VSS"]})
+        mirrors.append(mirror)
+        y = mirror.top + 700
     tap_strip(canvas, "p", 0, column, y, "VSS", lx["VSS"])
 
     # n-well: pair, current sources, PB pull-up
@@ -490,7 +496,8 @@ def build(path):
     for pair in pairs:
         pair.bar_to("INN", lx["INN"])
         pair.bar_to("INP", lx["INP"])
-    mirror.bar_to("D1", rx["D1"])
+    for mirror in mirrors:
+        mirror.bar_to("D1", rx["D1"])
     stage.bar_to("X", rx["X"])
     stage.bar_to("R", rx["R"])
     switches.bar_to("ENB", rx["ENB"])
@@ -530,16 +537,26 @@ def build(path):
     gate_x = mz.bars["VZ"][0].x0 + 300
     link(canvas, "VZ", gate_x, mz.bar_to("VZ", gate_x), rx["VZ"])
 
-    # Cc below them, its bottom plate rising to Mz's drain
+    # Cc over the current sources, wired in met2 and below, so the MIM costs no area of its own
     width, length = nm(CAPACITOR[2]), nm(CAPACITOR[3])
-    capm, plate = capacitor(canvas, block_x + 1000, outer.y0 - 2000 - length, width, length,
-                            CAPACITOR[4], CAPACITOR[5])
-    drain = mz.tracks["Y"]
+    top_net, bottom_net = CAPACITOR[4], CAPACITOR[5]
+    capm, plate = capacitor(canvas, (column - width) // 2, (sources[0].bottom + sources[-1].top - length) // 2,
+                            width, length, top_net, bottom_net)
+
+    # bottom plate out to the OUT spine on met4
+    tab = canvas.rect("met3", plate.x1 - 10, capm.y0 + 1000, plate.x1 + 1600, capm.y0 + 2600, bottom_net)
+    canvas.rect("via3", tab.x1 - 700, tab.yc - 100, tab.x1 - 500, tab.yc + 100)
+    canvas.rect("met4", tab.x1 - 900, tab.yc - 500, rx[bottom_net] + 300, tab.yc + 500, bottom_net)
+
+    # top plate over the channel, then down to Mz's drain
+    drain = mz.tracks[top_net]
     strap_x = max(drain.x1, mz.x1) + 1500
-    canvas.rect("met3", strap_x - 500, plate.y1 - 10, strap_x + 500, drain.y1 + 300, "Y")
-    canvas.rect("met2", drain.x1 - 10, drain.y0, strap_x + 400, drain.y1, "Y")
+    canvas.rect("met4", capm.x0 + 300, capm.yc - 500, strap_x + 500, capm.yc + 500, top_net)
+    canvas.rect("via3", strap_x - 100, capm.yc - 100, strap_x + 100, capm.yc + 100)
+    canvas.rect("met3", strap_x - 500, min(capm.yc, drain.y0) - 500, strap_x + 500,
+                max(capm.yc, drain.y1) + 500, top_net)
+    canvas.rect("met2", drain.x1 - 10, drain.y0, strap_x + 400, drain.y1, top_net)
     canvas.rect("via2", strap_x - 100, drain.yc - 100, strap_x + 100, drain.yc + 100)
-    canvas.rect("met4", rx["OUT"] - 300, capm.yc - 500, capm.x0 + 400, capm.yc + 500, "OUT")
 
     # spines and port labels
     for net, x in lx.items():

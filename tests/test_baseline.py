@@ -1,4 +1,5 @@
 import csv
+import re
 
 import pytest
 
@@ -120,8 +121,8 @@ def test_fixed_cell_matches_the_product():
 def test_fixed_cell_departures():
     product = (ROOT / CELL).read_text()
     fixed = (ROOT / FIXED_CELL).read_text()
-    resized = fixed.replace("XM6 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=150",
-                            "XM6 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=140")
+    resized = re.sub(r"^(XM6 OUT X VSS VSS \S+ w=)\S+", r"\g<1>1.5", fixed, flags=re.M)
+    assert resized != fixed
     assert compare_cells(product, resized) == ["XM6 differs from the product's"]
     tracking = fixed.replace("XMZ Y VDD X X", "XMZ Y VZ X X")
     assert compare_cells(product, tracking) == ["XMZ's gate is on VZ, not VDD"]
