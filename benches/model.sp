@@ -36,7 +36,7 @@ XFBT outt fbt 0 shrike_fb
 .control
 set num_threads=1
 set wr_singlescale
-save outg outgf fbg ing vpg#branch outs ins outt vdds#branch
+save outg outgf fbg ing ing_drv vpg#branch outs ins ins_drv outt vdds#branch
 + inoise_spectrum onoise_spectrum onoise_total
 + @m.xg.xbias.xmno.msky130_fd_pr__nfet_01v8[id] @m.xs.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
 + @m.xt.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
@@ -80,11 +80,15 @@ setplot previous
 wrdata model_noise.dat inoise_spectrum onoise_spectrum
 
 * input range of the follower and output range at gain 2
-* 20 mV steps, since each point of a sweep restarts with gmin stepping here
-dc VINS 0 2.0 40m
-wrdata model_in_range.dat v(outs) i(vdds)
-dc VING 0 0.9 20m
-wrdata model_out_range.dat v(outg)
+* Slow ramps, not DC sweeps, because each point of a sweep restarts with gmin stepping here. At
+* 10 mV/us the follower lags its input by 0.1 mV, and the load takes 20 nA.
+alter @VINS[pwl] = [ 0 0 200u 2.0 ]
+alter @VING[pwl] = [ 0 0 200u 0.9 ]
+tran 100n 200u 0 200n
+wrdata model_in_range.dat v(ins_drv) v(outs) i(vdds)
+wrdata model_out_range.dat v(ing_drv) v(outg)
+alter @VINS[pwl] = [ 0 0.2 1u 0.2 1.001u 0.6 2u 0.6 2.001u 0.2 ]
+alter @VING[pwl] = [ 0 0.40 3u 0.40 ]
 
 * slew of the follower and the transistor step
 option reltol=1e-5 vntol=1e-7

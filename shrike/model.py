@@ -288,16 +288,21 @@ def fit(folder: Path, op: dict) -> tuple[Model, dict]:
     # the input range ends where the follower errs or where its tail current starves, which
     # a DC error alone hides: a starved pair still follows at DC, with no bandwidth
     inputs = read_wrdata(folder / "model_in_range.dat")
-    if inputs.shape[1] != 3:
-        raise ModelError("model_in_range.dat needs the input, V(OUT) and I(VDD) of the follower")
-    vin_sweep, follow, supply = inputs.T
+    if inputs.shape[1] != 4:
+        raise ModelError("model_in_range.dat needs the time, the input, V(OUT) and I(VDD) of the "
+                         "follower's ramp")
+    _, vin_sweep, follow, supply = inputs.T
     supply_mid = np.interp(0.5, vin_sweep, supply)
     starved = np.abs(supply / supply_mid - 1) / SUPPLY_SHIFT * RANGE_ERROR
     follow_error = np.abs(follow - vin_sweep - (op["vfollow"] - 0.2))
     in_low, in_high = span(vin_sweep, np.maximum(follow_error, starved), 0.5)
     outputs = read_wrdata(folder / "model_out_range.dat")
-    ideal = a0 * (outputs[:, 0] + vos) / (1 + a0 * beta)
-    out_low, out_high = span(outputs[:, 1], outputs[:, 1] - ideal, op["vout"])
+    if outputs.shape[1] != 3:
+        raise ModelError("model_out_range.dat needs the time, the input and V(OUT) of the gain-2 "
+                         "ramp")
+    _, vin_ramp, vout_ramp = outputs.T
+    ideal = a0 * (vin_ramp + vos) / (1 + a0 * beta)
+    out_low, out_high = span(vout_ramp, vout_ramp - ideal, op["vout"])
 
     model = Model(a0=a0, beta=beta, p1_hz=fitted["p1_hz"], p2_hz=fitted["p2_hz"],
                   z_hz=fitted["z_hz"], sr_rise=sr_rise, sr_fall=sr_fall, vos=vos,

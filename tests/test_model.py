@@ -193,11 +193,13 @@ def write_blocks(folder, supply_drop_from=0.8):
     np.savetxt(folder / "model_noise.dat",
                np.column_stack([f, 25e-9 * np.sqrt(1 + 1e4 / f), 50e-9 * np.ones(f.size)]))
     sweep = np.arange(0, 2.0001, 0.04)
+    time = sweep / 2.0 * 200e-6
     supply = np.where(sweep > supply_drop_from, -180e-6 * 0.9, -180e-6)
-    np.savetxt(folder / "model_in_range.dat", np.column_stack([sweep, sweep + 1e-4, supply]))
+    np.savetxt(folder / "model_in_range.dat", np.column_stack([time, sweep, sweep + 1e-4, supply]))
     sweep = np.arange(0, 0.9001, 0.02)
+    time = sweep / 0.9 * 200e-6
     out = np.clip(2 * sweep, 0.05, 1.6)
-    np.savetxt(folder / "model_out_range.dat", np.column_stack([sweep, out]))
+    np.savetxt(folder / "model_out_range.dat", np.column_stack([time, sweep, out]))
 
 
 def test_fit_of_known_block_output(tmp_path):
@@ -218,3 +220,12 @@ def test_a_starved_tail_ends_the_input_range(tmp_path):
     write_blocks(tmp_path, supply_drop_from=0.6)
     amp, _ = m.fit(tmp_path, m.read_log(LOG))
     assert amp.in_high == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("name", ["model_in_range.dat", "model_out_range.dat"])
+def test_fit_refuses_a_ramp_without_its_time_column(tmp_path, name):
+    write_blocks(tmp_path)
+    data = np.loadtxt(tmp_path / name)
+    np.savetxt(tmp_path / name, data[:, 1:])
+    with pytest.raises(m.ModelError):
+        m.fit(tmp_path, m.read_log(LOG))
