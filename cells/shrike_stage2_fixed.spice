@@ -17,11 +17,11 @@ XM6 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=165 l=1 ad=47.85 as=47.85 pd=330
 XCC Y OUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * nulling device, triode at Vds 0, gate on VDD
-* W 4.83 at L 1.5 gives 1/gds 1.46 kohm in the unity-gain follower at tt, 1.8 V, 27 C, the
+* W 4.61 at L 1.5 gives 1/gds 1.46 kohm in the unity-gain follower at tt, 1.8 V, 27 C, the
 * product's R_Z there (R_Z gm6 3.35). VZ stays a port and the replica stays in the core, so the
 * rest of the circuit and its current are the product's. Body on X, its source, in an isolated
 * p-well as in the product.
-XMZ Y VDD X X sky130_fd_pr__nfet_01v8_lvt w=4.83 l=1.5 ad=1.4007 as=1.4007 pd=10.24 ps=10.24 nf=1
+XMZ Y VDD X X sky130_fd_pr__nfet_01v8_lvt w=4.61 l=1.5 ad=1.3369 as=1.3369 pd=9.8 ps=9.8 nf=1
 
 * OUT to VSS when disabled
 XMOD OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
