@@ -4,7 +4,7 @@ shrike-amp: design review
 The design reviews of shrike-amp found the faults below, each with a failing case that could be
 shown. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it with what that run showed. "The CI run" is the whole run of
-``.ci/run`` (``make test``) on commit 34cdd16 (its rows equal, figure for figure, those of the run of 2b0e6de): figures of the rows of signoff/shrike.toml are on
+``.ci/run`` (``make test``) on commit cfd0b09: figures of the rows of signoff/shrike.toml are on
 the extracted core with the reference and the divider on their schematics; those of
 signoff/shrike_margins.toml are on the schematic; those of signoff/shrike_cross.toml on the
 extracted core. Severity is high where a row of the specification or the circuit's function
@@ -30,29 +30,29 @@ Review of the plan
      - M1/M2 pfet_01v8_lvt with the n-well on VDD (the plan had it on the tail), NMOS lvt so
        that X follows Vgs6; unity benches at 0.5 V, slew plateaus 0.2 and 0.6 V.
      - Headroom bench (shrike_margins.toml), follower sweep of INP 0.05 to 0.7 V: pair saturated
-       from 0.135 V (ff_hot) up to 0.65 V (ss_cold) at worst over the five corners (rows
+       from 0.145 V (ff_hot) up to 0.65 V (ss_cold) at worst over the five corners (rows
        input_range_low, input_range_high); loop bench, loop gain at gain 2 with INP 0.15 V at
-       least 54.1 dB (row low_end_loop_gain) and the gain-2 output within
-       0.11 % of 0.3 V (row low_end_gain_error).
+       least 53.5 dB (row low_end_loop_gain) and the gain-2 output within
+       0.061 % of 0.3 V (row low_end_gain_error).
    * - R2
      - The replica stack does not fit at 1.62 V (ss_cold and ss_hot with nfet_01v8).
      - high
      - lvt for M6, M6r, Mz, Mzr; Mz and Mzr in isolated p-wells on their sources; M9 at the
        PMOS sources' low density.
-     - Headroom bench: VDD - V(VZ) - Vsd,sat(M9) at least 0.39 V at the five corners and
-       0.34 V at the crossings (rows replica_stack and x_replica_stack).
+     - Headroom bench: VDD - V(VZ) - Vsd,sat(M9) at least 0.40 V at the five corners and
+       0.35 V at the crossings (rows replica_stack and x_replica_stack).
    * - R3
      - Headroom was checked at one corner.
      - medium
      - Every Vds - Vdsat at every corner, from the benches' own levels.
-     - Headroom bench: least Vds - Vdsat 0.142 V over the five corners (row headroom).
+     - Headroom bench: least Vds - Vdsat 0.143 V over the five corners (row headroom).
    * - R4
      - DC gain and M6's saturation at the high-current hot corner.
      - high
      - 80 dB aimed at tt, M6 Vdsat at most 0.25 V at ss_hot.
-     - ac bench: 72.6 dB at worst (row dc_gain). The datasheet's gain at OUT 0.3 V with the
+     - ac bench: 72.71 dB at worst (row dc_gain). The datasheet's gain at OUT 0.3 V with the
        divider as load, from the loop bench's loop gain at INP 0.15 V plus the divider's
-       6.0 dB: 61.2 dB at ss_hot and 60.1 dB at ff_hot, under the 66 dB that the row holds at
+       6.0 dB: 60.6 dB at ss_hot and 59.5 dB at ff_hot, under the 66 dB that the row holds at
        OUT 0.5 V. Stated in the datasheet's known limits.
    * - R5
      - A dead circuit passes every row that has only a maximum.
@@ -65,32 +65,34 @@ Review of the plan
      - The 0.1 % band equals ngspice's default accuracy.
      - medium
      - reltol 1e-5, vntol 1e-7, 0.5 ns steps, the step run again at half the step.
-     - Row settle_accuracy: settle_ns moves by 0.016 % at most.
+     - Row settle_accuracy: settle_ns moves by 0.019 % at most.
    * - R7
      - The divider fights the input capacitance and the second stage.
      - medium
      - I7 120 uA, R1 + R2 80 kohm.
-     - Loop bench at gain 2 with shrike_fb: PM 61.8 deg at worst (row pm_gain2).
+     - Loop bench at gain 2 with shrike_fb: PM 61.2 deg at worst (row pm_gain2).
    * - R8
      - The zero's target left out C_X and the MIM corner.
      - medium
-     - Target 1 + (CL + C_X)/Cc + C_X CL/Cc^2, now 4.41 with Cc 1.09 pF.
+     - Target 1 + (CL + C_X)/Cc + C_X CL/Cc^2, 2.9 with Cc 2.31 pF on the drawn core; Mz one
+       finger under it, R_Z gm6 3.43 (design failures, section 17).
      - Loop bench prints fitted p2, z and p3 at every corner. make baseline on commit
-       0eefe34: PM spread 8.26 deg with the replica and 13.05 deg with a fixed gate, both on
-       the schematic, 7.95 deg on the extracted core; R_Z gm6 4.34 to 4.78 against 3.08 to
-       9.93.
+       67e17d2: PM spread 7.37 deg with the replica and 20.85 deg with a fixed gate, both on
+       the schematic, 7.35 deg on the extracted core; R_Z gm6 3.18 to 3.57 against 2.29 to
+       7.40.
    * - R9
      - Square-law tracking fails out of strong inversion.
      - medium
      - Mzr and M6r at M6's current density.
-     - Rows rz_tracking and x_rz_tracking: gm6/gds(Mz) within 8.5 % of 4.41 over the five
-       corners and the crossings. At gain 2 it falls 29 % under at ss_cold: listed in signoff/pending
-       (rz_tracking_gain2).
+     - Rows rz_tracking and x_rz_tracking: gm6/gds(Mz) within 7.8 % of 3.43 over the five
+       corners and the crossings. At gain 2 it falls 30 % under at ss_cold: listed in
+       signoff/pending (rz_tracking_gain2).
    * - R10
      - The disabled state was not off.
      - high
      - X, D1, VZ and OUT pulled down, PB up, the start-up cut by EN.
-     - Start-up bench, EN-low window: I(VDD) 0.0023 uA at most, against 1 uA.
+     - Start-up bench, EN-low window: I(VDD) 0.0025 uA at most over the five corners and
+       0.0027 uA over the crossings, against 1 uA.
    * - R11
      - The start-up row judged one start, and not EN tied high.
      - high
@@ -101,16 +103,16 @@ Review of the plan
      - The five corners paired slow FETs with high resistors.
      - medium
      - Corners re-paired for the row each stresses most.
-     - Every row at the limits' five corners; make grid on commit 0eefe34, 40 points of
+     - Every row at the limits' five corners; make grid on commit 67e17d2, 40 points of
        process, passives, supply and temperature: every loop and step row met except
-       low_end_loop_gain at fs, 1.62 V, 125 C with either passive corner (34.0 and 35.8 dB),
-       stated in the datasheet.
+       low_end_loop_gain at fs, 125 C (33.7 and 35.6 dB at 1.62 V, 39.7 dB at 1.98 V), stated
+       in the datasheet.
    * - R13
      - The model was fitted without the divider.
      - medium
      - Fit with shrike_fb as the load.
      - Model bench at the five corners: settled output within 0.054 % of 2 x 0.40 V, as the
-       transistors' (row model_gain_error); settling within 10.2 % of the transistors' (row
+       transistors' (row model_gain_error); settling within 11.8 % of the transistors' (row
        model_settling).
    * - R14
      - make targets' arguments were loose.
@@ -140,7 +142,7 @@ Second review of the plan
      - high
      - Fit the gain-2 loop gain with the divider driving the real INN; A(s) is T over the
        divider's measured ratio, and the loop closes at that ratio.
-     - Row model_settling: 6.0 to 10.2 % at the five corners; the model's p2 (21 to 28 MHz)
+     - Row model_settling: 3.7 to 11.8 % at the five corners; the model's p2 (18 to 25 MHz)
        holds the divider's pole with R_Z C_X and the mirror's.
 
 Review of the plan for the layout and model work
@@ -204,15 +206,15 @@ Review of the model and datasheet work
      - The model asks only for what the step sees: one pole and one zero beyond the dominant
        pole, fitted to 1/(1 + T) up to 4 times the crossover; the model says what each stands
        for.
-     - Model bench: error 6.0 to 10.2 % at the five corners; a fit of ln T itself missed by up
-       to 27 % (design failures, section 14). pytest recovers a known loop with the zero in
+     - Model bench: error 3.7 to 11.8 % at the five corners; a fit of ln T itself missed by up
+       to 27 % on the first design (design failures, section 14). pytest recovers a known loop with the zero in
        either half-plane.
    * - M2
      - make model at a corner outside the lock (ff at 1.8 V and 27 C) has no CI figures to
        stand in.
      - medium
      - make model runs the model bench's block simulations at its own corner first.
-     - make model GAIN=2 VSTEP=0.5 CORNER=ff on commit f99c8a3 (datasheet, The model).
+     - make model GAIN=2 VSTEP=0.5 CORNER=ff on commit 67e17d2 (datasheet, The model).
    * - M3
      - Bad arguments of make model: GAIN 0 or not a number, an unknown corner, a VSTEP past
        the supply.
@@ -226,7 +228,7 @@ Review of the model and datasheet work
      - The model bench measures both ranges at its corner; a follower that still follows at
        DC with a starved tail ends the input range.
      - pytest: a step past the range is refused with its reason; a starved tail ends the
-       input range. Model bench at ss_cold: the input range ends at 0.8 V.
+       input range. Model bench at ss_cold: the input range ends at 0.78 V.
    * - M5
      - make sim printed about 40 raw figures in bench order.
      - low
@@ -238,7 +240,7 @@ Review of the model and datasheet work
        settling time.
      - medium
      - None beyond the fit of M1: the model's overshoot at ss_cold stays inside the band and
-       its error there is 6.0 %.
+       its error there is 3.7 %.
      - Model bench at the five corners.
 
 Repairs after the first cut
@@ -296,9 +298,9 @@ Repairs after the first cut
      - high
      - M6 at L 0.8 with W/L 187, the replica at its density, the mirror balanced on the drawn
        core (design failures, section 8).
-     - shrike_cross.toml: gain-2 output within 0.34 % of 0.3 V (row
-       x_low_end_gain_error, met); loop gain 34.0 dB against 40 and the pair
-       saturated only from 0.35 V, still missed (signoff/pending).
+     - shrike_cross.toml: gain-2 output within 0.075 % of 0.3 V there and 0.21 % at every
+       crossing (row x_low_end_gain_error, met); loop gain 33.7 dB against 40 and the pair
+       saturated only from 0.355 V, out of reach (signoff/pending).
    * - X2
      - sf and ss at 1.62 V, -40 C: the tail's margin at INP 0.6 V.
      - medium
@@ -308,18 +310,19 @@ Repairs after the first cut
      - Every other crossing: stability, settling and start-up.
      - high
      - None needed.
-     - shrike_cross.toml: PM 67.8 deg, UGB 10.9 MHz, settling 127 ns and start-up
+     - shrike_cross.toml: PM 73.3 deg, UGB 10.8 MHz, settling 152 ns and start-up
        6.43 uA at worst over the thirteen crossings.
    * - S1
      - PM spread 12.4 deg against the stretch target of 8.
      - low
-     - M6 at L 0.8, Cc 1.09 pF, Mz resized (design failures, section 9).
-     - The CI run: 7.95 deg.
+     - M6 at L 0.8, Cc 1.09 pF, Mz resized (design failures, section 9); kept with the first
+       stage of section 16.
+     - The CI run: 7.35 deg.
    * - S2
      - Noise 33.5 nV/rtHz at ff_hot against the stretch target of 30.
      - low
-     - None: three attempts (design failures, section 10).
-     - The CI run: 38.9 nV/rtHz at ff_hot; in signoff/pending.
+     - Three attempts (design failures, section 10), then the first stage at 4 x I_B (N1).
+     - The CI run: 27.6 nV/rtHz at ff_hot, met.
 
 The drawn core
 --------------
@@ -352,5 +355,68 @@ The drawn core
      - The row on the core alone cannot count in a kind analog configuration while the
        reference stays a schematic.
      - low
-     - None in the design; a pending row starting with 'tool:'.
-     - Row core_gain: 72.9 dB at worst, printed by the CI run of shrike_core.toml.
+     - None until the reference is drawn; a pending row (relabelled in the review of revision 2,
+       item V7).
+     - Row core_gain: 72.99 dB at worst, printed by the CI run of shrike_core.toml.
+
+Review of revision 2: the first stage
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - V5
+     - The noise change breaks the macro's area budget: a larger MIM beside the devices and a
+       wider tail and mirror take the core from 8,385 um2 past 9,500 um2.
+     - medium
+     - The first stage is resized before the macro is drawn. Cc lies over the current sources,
+       with the device wiring kept in met2 and below, and its bottom plate on OUT.
+     - lvs of the CI run of shrike_core.toml: shrike_core.area_um2 = 7163 um2.
+   * - V6
+     - Halving the pair's L to gain gm1 raises gds2 faster than gm1, so the worst DC gain drops
+       under 72.6 dB, while a longer pair's gate puts the divider's pole near the gain-2
+       crossover.
+     - medium
+     - The pair chosen against pm_gain2, the DC gain and gm1/I together (66/1.65 at the former
+       pair's density), M6 at L 1 for the second stage's gain, and Mz one finger under the
+       cancellation value (design failures, sections 16 and 17). The divider keeps its
+       estimated route loads (FB 32 fF, OUT 20 fF) until it is drawn.
+     - Rows dc_gain (72.71 dB at ff_hot) and pm_gain2 (61.21 deg at ss_hot) in the CI run,
+       against 72.6 dB and 60.5 deg.
+   * - V7
+     - The core's own row (core_gain) stood pending as a fault of the sign-off tool, though the
+       tool does as documented: a row of kind analog holds on extracted netlists, and the row's
+       bench biases the core from the reference, which is not drawn.
+     - low
+     - The pending row names the undrawn reference as its reason. It closes when the reference
+       is drawn.
+     - The CI run of shrike_core.toml: OPEN on core_gain alone, whose figure is 72.99 dB at
+       worst (ss_hot) against 66 dB.
+   * - V8
+     - Three crossing rows (x_low_end_loop_gain, x_headroom, x_input_range_low) stood pending
+       with four recorded attempts and no out_of_reach record.
+     - low
+     - out_of_reach records on the three rows, one an attempt (design failures, section 8).
+     - The CI runs of shrike_cross.toml and shrike_margins.toml: the rows printed unmet with
+       their figures and listed in signoff/pending as out of reach.
+   * - N1
+     - Input noise 38.9 nV/rtHz at ff_hot against the stretch target of 30.
+     - low
+     - The tail at 4 x I_B with M5 twice as wide, the mirror twice as wide at its former
+       density, the pair 66/1.65, Cc 2.31 pF.
+     - Row noise in the CI run: 27.6 nV/rtHz at ff_hot, 16.9 to 27.6 over the five corners.
+       The aim of 25 is not reached (design failures, section 16).
+   * - N2
+     - A user of a general-purpose amplifier finds no PSRR, CMRR, output range or wake-up time.
+     - low
+     - Plain decks (psrr, cmrr, out_range, wakeup) with the benches' source impedances and loads,
+       each a row of the project's own at the five corners.
+     - The CI run: PSRR 87.4 dB at 1 kHz and 72.5 dB at 100 kHz, CMRR 83.5 dB (67.8 dB at
+       worst over 100 mismatch samples at tt), output range 0.245 to 1.556 V, wake-up 0.92 us,
+       each at its worst corner.

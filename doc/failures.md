@@ -108,6 +108,11 @@ named in the section. Section 8 onward runs the core extracted where it says so.
   already (gm/Id 19 at tt), where each doubling of W/L lowers it by about 25 mV at 125 C while
   C_X doubles; only a lower-threshold second-stage device or a level shift between X and M6
   would move it, and neither is in this design. Both rows stand in signoff/pending.
+- With the first stage of section 16 (the CI run of commit cfd0b09, extracted core): 33.7 dB at
+  1.62 V and 39.7 dB at 1.98 V at this crossing, the pair saturated by 0.1 V from INP 0.355 V
+  and 0.295 V, and the gain-2 output within 0.1 % of its line only from 0.346 V and 0.308 V
+  (row x_out_range_low). The rows x_low_end_loop_gain, x_headroom and x_input_range_low carry
+  out_of_reach records of the four attempts above.
 
 ## 9. Phase-margin spread over the stretch target
 
@@ -143,8 +148,8 @@ named in the section. Section 8 onward runs the core extracted where it says so.
   3. Pair 50/2 with 25 uA and Cc 1.25 pF: 34.1 nV/rtHz.
 - Not mended: input noise goes as the root of (1 + gm3/gm1)/gm1. Reaching 30 nV/rtHz needs gm1
   about 1.6 times higher, that is about twice the pair current with twice Cc, and a tail wide
-  enough to keep its margin at INP 0.6 V. The row is a stretch row; its miss stands in
-  signoff/pending.
+  enough to keep its margin at INP 0.6 V. The row is a stretch row; its miss stood in
+  signoff/pending until section 16 met it.
 
 ## 11. Estimated wire loads against the extraction
 
@@ -223,3 +228,41 @@ Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the
 - Cause: signoff starts ngspice with `set ngbehavior=hsa`, under which every point of a DC sweep
   restarts with gmin stepping; the two range sweeps at 5 mV steps took 140 s.
 - Fix: the sweeps step by 40 mV (input) and 20 mV (output). The bench takes about 45 s a corner.
+
+## 16. The first stage at 4 x I_B: DC gain against the gain-2 phase margin
+
+- Seen: with the tail at 4 x I_B, the mirror twice as wide and the pair twice as wide at the
+  same L (80/2), `signoff sim` of ac, loop and noise at the five corners on the schematic of
+  commit cedf34a with the sizes changed gave noise 27.5 nV/rtHz at ff_hot and the DC gain held
+  (72.60 dB), but pm_gain2 fell to 57.2 deg at ss_hot.
+- Cause: gm1 only doubles at the same W/L and density, while the pair's gate capacitance
+  doubles too (cgg 0.52 pF). With R1 || R2 = 20 kohm the divider's pole falls to 18.7 MHz,
+  twice the gain-2 crossover at ss_hot. A shorter L keeps the gate small but raises gds2, and
+  the first stage's gain falls faster than gm1 rises.
+- Attempts, on the same schematic with Cc 2.18 to 2.59 pF (worst DC gain, worst pm_gain2):
+  1. Pair 60/1.5: 71.56 dB, 62.4 deg. Pair 60/2: 71.88 dB, 59.5 deg. Pair 70/2: 72.29 dB,
+     55.9 deg. Pair 64/1.75: 71.90 dB, 59.5 deg.
+  2. The mirror at L 3 and 3.5 for a lower gds4: 0.4 to 0.7 dB more, but PM 3 to 6 deg less
+     from the mirror's pole, and D1 fell 6 to 11 mV under X.
+  3. M6 at L 1 (W/L 187): gds6 9 % lower, 0.8 dB more, with X 8 mV lower. At L 1.2 the gain
+     rose 1.4 dB, but C_X reached 1.43 pF and PM fell to 69.0 deg.
+  4. Pair 64/1.75 with M6 165/1: 72.78 dB and 61.5 deg, but at the crossing sf, 1.62 V, -40 C
+     the tail was saturated by 0.1 V only up to INP 0.595 V (row x_input_range_high), since the
+     pair's density had risen 10 % over the former pair's.
+- Fix: M6 165/1, whose W/L puts X on D1 with the mirror at its former density; the pair 66/1.65
+  (W/L 40, the former density); Cc 2.31 pF; Mz as in section 17. On the extracted core in the
+  CI run of commit cfd0b09: DC gain 72.71 dB (ff_hot), pm_gain2 61.21 deg (ss_hot), UGB 11.61 MHz
+  (ss_cold), slew 7.53 V/us (ss_cold), noise 27.6 nV/rtHz (ff_hot), supply 200.1 uA at tt.
+- Not reached: the noise aim of 25 nV/rtHz. The noise row (30 nV/rtHz) is met.
+
+## 17. The nulling device at the cancellation value
+
+- Seen: with Mz at 8 fingers of M6's width (R_Z gm6 2.93 at tt, against the cancellation value
+  1 + (CL + C_X)/Cc + C_X CL/Cc^2 = 2.9 on the drawn core), pm_gain2 was 60.1 deg at ss_hot
+  on the extracted core (`signoff sim` of loop at the five corners, on the tree before commit
+  04479b4), under the 60.5 deg that the first stage's resizing aimed at.
+- Cause: at gain 2 the loop crosses over near the divider's pole with the pair's input
+  capacitance (23 to 27 MHz), and a zero on the output pole leaves that pole's lag.
+- Fix: one finger fewer (R_Z gm6 3.35 at tt) puts the zero about 15 % under the output pole,
+  whose lead covers it: pm_gain2 61.2 deg, with the PM spread 7.35 deg (same run, 7 fingers).
+  The replica holds the new ratio as well as the old (row rz_tracking, target 3.43).
