@@ -36,12 +36,15 @@ signoff: $(VENV)/.ready layout
 test: pytest layout
 	$(RUN_CONFIGS); echo "--- signoff/pending: open items ---"; cat signoff/pending; exit $$status
 
-# the core's GDS alone; make layout adds Magic's extraction and netgen's match
+# each drawn leaf's GDS from its script; make layout adds Magic's extraction and netgen's match,
+# each leaf in its own configuration
+LEAVES := $(filter-out draw,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
+
 gds: | $(VENV)/.ready
-	python3 layout/shrike_core.py build/gds/shrike_core.gds
+	for cell in $(LEAVES); do python3 layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
 layout: gds
-	signoff extract signoff/shrike_core.toml shrike_core
+	for cell in $(LEAVES); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 # the layout's picture in doc/, from the same script
 layout-png: gds
