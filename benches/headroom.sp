@@ -20,11 +20,17 @@ VINB inpb_drv 0 0.40
 RINB inpb_drv inpb 2k
 XB vdd 0 en inpb fbb outb shrike_amp
 XFB outb fbb 0 shrike_fb
+* the route to the divider lies in neither block's extraction: FB to INN about 80 um and OUT to
+* R1 about 50 um of met1 at 0.4 fF/um
+CRFBB fbb 0 32f
+CROUTB outb 0 20f
 CLB outb 0 2p
 VINC inpc_drv 0 0.15
 RINC inpc_drv inpc 2k
 XC vdd 0 en inpc fbc outc shrike_amp
 XFC outc fbc 0 shrike_fb
+CRFBC fbc 0 32f
+CROUTC outc 0 20f
 CLC outc 0 2p
 VIND inpd_drv 0 0.25
 RIND inpd_drv inpd 2k

@@ -22,6 +22,10 @@ CLB outb 0 2p
 VPB outbf outb dc 0 ac 0
 IPB 0 outb dc 0 ac 0
 XFB outbf fbb 0 shrike_fb
+* the route to the divider lies in neither block's extraction: FB to INN about 80 um and OUT to
+* R1 about 50 um of met1 at 0.4 fF/um
+CRFBB fbb 0 32f
+CROUTB outbf 0 20f
 * C: gain 2 at the step's start
 VINC inpc_drv 0 0.15
 RINC inpc_drv inpc 2k
@@ -30,6 +34,8 @@ CLC outc 0 2p
 VPC outcf outc dc 0 ac 0
 IPC 0 outc dc 0 ac 0
 XFC outcf fbc 0 shrike_fb
+CRFBC fbc 0 32f
+CROUTC outcf 0 20f
 .control
 set num_threads=1
 set wr_singlescale

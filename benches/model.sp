@@ -13,6 +13,10 @@ CLG outg 0 2p
 VPG outgf outg dc 0 ac 0
 IPG 0 outg dc 0 ac 0
 XFBG outgf fbg 0 shrike_fb
+* the route to the divider lies in neither block's extraction: FB to INN about 80 um and OUT to
+* R1 about 50 um of met1 at 0.4 fF/um
+CRFBG fbg 0 32f
+CROUTG outgf 0 20f
 
 * follower slewing into the gain-2 load, on its own supply so that its tail's loss shows
 VDDS vdds 0 {vdd}
@@ -23,6 +27,7 @@ RINS ins_drv ins 2k
 XS vdds 0 ens ins outs outs shrike_amp
 CLS outs 0 2p
 XFBS outs fbs 0 shrike_fb
+CROUTS outs 0 20f
 
 * the transistor step: whole circuit at gain 2, INP 0.15 V to 0.40 V
 VENT ent_drv 0 {vdd}
@@ -32,6 +37,8 @@ RINT int_drv int 2k
 XT vdd 0 ent int fbt outt shrike_amp
 CLT outt 0 2p
 XFBT outt fbt 0 shrike_fb
+CRFBT fbt 0 32f
+CROUTT outt 0 20f
 
 .control
 set num_threads=1

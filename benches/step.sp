@@ -13,6 +13,10 @@ VINP inp_drv 0 pwl(0 0.15 1u 0.15 1.001u 0.40)
 RINP inp_drv inp 2k
 XDUT vdd 0 en inp fb out shrike_amp
 XFB out fb 0 shrike_fb
+* the route to the divider lies in neither block's extraction: FB to INN about 80 um and OUT to
+* R1 about 50 um of met1 at 0.4 fF/um
+CRFB fb 0 32f
+CROUT out 0 20f
 CL out 0 2p
 .control
 set num_threads=1

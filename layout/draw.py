@@ -10,8 +10,9 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "polyres": (66, 13), "rpm": (86, 20),
 }
-LABELS = {"met3": (70, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # rules, in nm
 GRID = 5
@@ -27,7 +28,11 @@ TRACK = 400
 TRACK_SPACE = 300
 SPINE = 600
 TAP = 410
+ISLAND_GAP = 270
 RING = 400 + 1030    # hole 1.03 um inside the dnwell, ring 0.4 um past it
+HEAD = 2080          # poly resistor head past polyres; Magic's contact runs 80 nm further in
+RES_SPACE = 480
+RES_SLOT = (190, 2000, 520)
 
 
 def nm(value):
@@ -79,6 +84,11 @@ class Canvas:
     def rect(self, layer, x0, y0, x1, y1, net=None):
         return self.box(layer, Box(x0, y0, x1, y1), net)
 
+    def to_origin(self):
+        # the bounding box's lower left corner to (0, 0), as a LEF abstract takes it
+        box = self.cell.bbox()
+        self.cell.transform(db.Trans(-box.left, -box.bottom))
+
     def label(self, layer, x, y, text):
         self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.Text(text, x, y))
 
@@ -102,11 +112,12 @@ class Row:
     # fingers on one or more diffusions in a line, gates joined by poly bars above or below, each
     # source and drain strapped on met1 and taken down to a met2 track of its net
 
-    def __init__(self, canvas, devices, islands, x, y, gates, tracks, below=False, reach=None, dummy=None):
+    def __init__(self, canvas, devices, islands, x, y, gates, tracks, below=False, reach=None, dummy=None,
+                 gaps=None):
         self.canvas, self.x, self.y = canvas, x, y
         self.straps = []
         reach = reach or {}
-        self.islands = self.place(devices, islands, x, y)
+        self.islands = self.place(devices, islands, x, y, gaps)
         self.x1 = self.islands[-1][0].x1
         self.width = max(diff.y1 - diff.y0 for diff, *_ in self.islands)
         self.top = y + self.width + ENDCAP
@@ -202,9 +213,11 @@ class Row:
                 canvas.rect("via", strap.xc - 75, int(y) - 75, strap.xc + 75, int(y) + 75)
 
     @staticmethod
-    def place(devices, islands, x, y):
+    def place(devices, islands, x, y, gaps=None):
+        # gaps: the space after each island but the last, where a well edge must pass between them
+        gaps = gaps or [ISLAND_GAP] * len(islands)
         placed = []
-        for island in islands:
+        for island, gap in zip(islands, list(gaps) + [ISLAND_GAP]):
             width = {devices[name].finger for name, _ in island}
             if len(width) != 1:
                 sys.exit(f"fingers of unequal width share a diffusion: {island}")
@@ -217,12 +230,12 @@ class Row:
                     gates_at.append((x, fingers[k]))
                     x += fingers[k].length
             placed.append((Box(start, y, x, y + width.pop()), fingers[0], strips, gates_at))
-            x += 270
+            x += gap
         return placed
 
     @staticmethod
-    def length(devices, islands):
-        return Row.place(devices, islands, 0, 0)[-1][0].x1
+    def length(devices, islands, gaps=None):
+        return Row.place(devices, islands, 0, 0, gaps)[-1][0].x1
 
     @staticmethod
     def _chain(devices, island):
@@ -299,6 +312,58 @@ def tap_strip(canvas, kind, x0, x1, yc, net, reach=None):
     if reach is not None:
         low, high = min(low, reach - SPINE), max(high, reach + SPINE)
     return canvas.rect("met2", low, yc - 200, high, yc + 200, net)
+
+
+class ResistorRow:
+    # res_high_po segments side by side, each running bottom to top, each head contacted up to a
+    # met1 pad (met2 with metal="met2"). nets gives each segment's (bottom, top) nets, left to
+    # right. A dummy at each end has both pads strapped on met1 to the net dummy, so lvs drops it.
+
+    def __init__(self, canvas, x, y, width, length, nets, dummy=None, metal="met1"):
+        width, length = nm(width), nm(length)
+        pitch = width + RES_SPACE
+        segments = [(net, None) for net in nets]
+        if dummy:
+            segments = [((dummy, dummy), "dummy")] + segments + [((dummy, dummy), "dummy")]
+        self.pads, self.dummies = [], []
+        height = 2 * HEAD + length
+        for k, ((bottom_net, top_net), kind) in enumerate(segments):
+            x0 = x + k * pitch
+            canvas.rect("poly", x0, y, x0 + width, y + height)
+            canvas.rect("polyres", x0, y + HEAD, x0 + width, y + HEAD + length)
+            pads = []
+            for net, y0, y1 in ((bottom_net, y, y + HEAD + 80), (top_net, y + height - HEAD - 80, y + height)):
+                pads.append(self._head(canvas, Box(x0, y0, x0 + width, y1), net, metal))
+            if kind:
+                canvas.rect("met1", pads[0].x0, pads[0].y0, pads[0].x1, pads[1].y1, dummy)
+                self.dummies.append(tuple(pads))
+            else:
+                self.pads.append(tuple(pads))
+
+        # one implant, block and marker over the row
+        poly = Box(x, y, x + len(segments) * pitch - RES_SPACE, y + height)
+        canvas.box("npc", poly.grown(95))
+        canvas.box("psdm", poly.grown(110))
+        self.outline = canvas.box("rpm", poly.grown(200))
+        self.x1, self.bottom, self.top = poly.x1, poly.y0, poly.y1
+
+    @staticmethod
+    def _head(canvas, head, net, metal):
+        # 0.19 x 2.0 um slots. The head box runs 80 nm into the body, as Magic's contact does, so
+        # each slot meets the polyres edge.
+        size, length, space = RES_SLOT
+        count = max(1, (head.x1 - head.x0 - 160 + space) // (size + space))
+        first = head.xc - (count * (size + space) - space) // 2
+        for k in range(count):
+            x0 = first + k * (size + space)
+            canvas.rect("licon", x0, head.y0 + 80, x0 + size, head.y0 + 80 + length)
+        canvas.box("li", head)
+        xs, ys = canvas.cuts("mcon", head, 80)
+        pad = canvas.rect("met1", xs[0] - 60, ys[0] - 60, xs[-1] + 170 + 60, ys[-1] + 170 + 60, net)
+        if metal == "met2":
+            canvas.cuts("via", pad, 85)
+            canvas.box("met2", pad, net)
+        return pad
 
 
 def spine(canvas, net, x, label=None):
