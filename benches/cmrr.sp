@@ -13,12 +13,12 @@ XDUT vdd 0 en inp inn out shrike_amp
 CL out 0 2p
 .control
 set num_threads=1
-save out inp inn @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save out inp inn vdd#branch
 op
-let ib = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let idd = -i(VDD)
 let vout = v(out)
 let err = abs(vout - 0.5)
-if ib > 1e-6 & err < 0.02
+if idd > 20e-6 & err < 0.02
   ac dec 20 10 1meg
   let rej = -db(v(out))
   * a failed meas keeps its old value, so it starts from a sentinel
@@ -28,7 +28,7 @@ if ib > 1e-6 & err < 0.02
     echo "cmrr_1k_db = $&m_1k"
   end
 else
-  echo "cmrr: circuit not alive: I_B $&ib A, OUT $&vout V; no figure"
+  echo "cmrr: circuit not alive: I(VDD) $&idd A, OUT $&vout V; no figure"
 end
 .endc
 .end

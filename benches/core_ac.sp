@@ -15,13 +15,13 @@ XBIAS vdd 0 en enb ib shrike_bias
 XCORE vdd 0 inp inn out ib en enb shrike_core
 .control
 set num_threads=1
-save out inn inp @m.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save out inn inp vdd#branch
 op
-let ib = @m.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let idd = -i(VDD)
 let err = abs(v(out) - v(inp))
-let ib_ua = ib*1e6
-echo "ib_ua = $&ib_ua"
-if ib > 1e-6 & err < 0.02
+let idd_ua = idd*1e6
+echo "idd_ua = $&idd_ua"
+if idd > 20e-6 & err < 0.02
   ac dec 10 1 1k
   let a = -v(out)/v(inn)
   let adb = db(a)
@@ -30,7 +30,7 @@ if ib > 1e-6 & err < 0.02
     echo "gain_db = $&m_gain"
   end
 else
-  echo "core_ac: circuit not alive: I_B = $&ib A, abs(OUT - INP) = $&err V; no figure"
+  echo "core_ac: circuit not alive: I(VDD) = $&idd A, abs(OUT - INP) = $&err V; no figure"
 end
 .endc
 .end

@@ -4,20 +4,24 @@
 * and the rows fail.
 .include cells/shrike_amp.spice
 VDD vdd 0 {vdd}
+* each amplifier's supply through its own sense source
+VIDDA vdd vdda 0
+VIDDB vdd vddb 0
+VIDDC vdd vddc 0
 * on-chip drivers: 2 kohm at INP, 5 kohm at EN (a logic gate)
 VEN en_drv 0 {vdd}
 REN en_drv en 5k
 * A: follower
 VINA inpa_drv 0 0.5
 RINA inpa_drv inpa 2k
-XA vdd 0 en inpa fba outa shrike_amp
+XA vdda 0 en inpa fba outa shrike_amp
 CLA outa 0 2p
 VPA fba outa dc 0 ac 0
 IPA 0 outa dc 0 ac 0
 * B: gain 2 at the step's end
 VINB inpb_drv 0 0.40
 RINB inpb_drv inpb 2k
-XB vdd 0 en inpb fbb outb shrike_amp
+XB vddb 0 en inpb fbb outb shrike_amp
 CLB outb 0 2p
 VPB outbf outb dc 0 ac 0
 IPB 0 outb dc 0 ac 0
@@ -29,7 +33,7 @@ CROUTB outbf 0 20f
 * C: gain 2 at the step's start
 VINC inpc_drv 0 0.15
 RINC inpc_drv inpc 2k
-XC vdd 0 en inpc fbc outc shrike_amp
+XC vddc 0 en inpc fbc outc shrike_amp
 CLC outc 0 2p
 VPC outcf outc dc 0 ac 0
 IPC 0 outc dc 0 ac 0
@@ -39,19 +43,18 @@ CROUTC outcf 0 20f
 .control
 set num_threads=1
 set wr_singlescale
-save outa fba outb outbf outc outcf vpa#branch vpb#branch vpc#branch
-+ @m.xa.xbias.xmno.msky130_fd_pr__nfet_01v8[id] @m.xb.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-+ @m.xc.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save outa fba outb outbf outc outcf vpa#branch vpb#branch vpc#branch vidda#branch viddb#branch
++ viddc#branch
 op
-let iba = @m.xa.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-let ibb = @m.xb.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-let ibc = @m.xc.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let idda = i(VIDDA)
+let iddb = i(VIDDB)
+let iddc = i(VIDDC)
 let erra = abs(v(outa) - 0.5)
 let errb = abs(v(outb) - 0.8)
 let errc = abs(v(outc) - 0.3)
 let err_c_pct = 100*errc/0.3
 set err_c_pct_s = $&err_c_pct
-if iba > 1e-6 & ibb > 1e-6 & ibc > 1e-6 & erra < 0.02 & errb < 0.02 & errc < 0.02
+if idda > 20e-6 & iddb > 20e-6 & iddc > 20e-6 & erra < 0.02 & errb < 0.02 & errc < 0.02
   alter @VPA[acmag] = 1
   alter @VPB[acmag] = 1
   alter @VPC[acmag] = 1
@@ -82,7 +85,7 @@ if iba > 1e-6 & ibb > 1e-6 & ibc > 1e-6 & erra < 0.02 & errb < 0.02 & errc < 0.0
   wrdata loop.dat re(tloop) im(tloop)
   wrdata loop_g2.dat re(tloop_g2) im(tloop_g2)
 else
-  echo "loop: an amplifier is not alive: I_B $&iba $&ibb $&ibc A, OUT errors $&erra $&errb $&errc V; no figure"
+  echo "loop: an amplifier is not alive: supply $&idda $&iddb $&iddc A, OUT errors $&erra $&errb $&errc V; no figure"
   shell echo "the loop bench found an amplifier dead, so no loop figures" > loop.dead
 end
 .endc

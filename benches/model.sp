@@ -2,13 +2,16 @@
 * python3 -m shrike.model bench puts the kit's models and the cells above this deck and runs it
 * in the bench's own folder.
 VDD vdd 0 {vdd}
+* the gain-2 amplifiers' supplies through their own sense sources
+VIDDG vdd vddg 0
+VIDDT vdd vddt 0
 
 * gain 2 at the step's end, loop broken at OUT for Tian's method
 VENG eng_drv 0 {vdd}
 RENG eng_drv eng 5k
 VING ing_drv 0 dc 0.40
 RING ing_drv ing 2k noisy=0
-XG vdd 0 eng ing fbg outg shrike_amp
+XG vddg 0 eng ing fbg outg shrike_amp
 CLG outg 0 2p
 VPG outgf outg dc 0 ac 0
 IPG 0 outg dc 0 ac 0
@@ -34,7 +37,7 @@ VENT ent_drv 0 {vdd}
 RENT ent_drv ent 5k
 VINT int_drv 0 pwl(0 0.15 1u 0.15 1.001u 0.40)
 RINT int_drv int 2k
-XT vdd 0 ent int fbt outt shrike_amp
+XT vddt 0 ent int fbt outt shrike_amp
 CLT outt 0 2p
 XFBT outt fbt 0 shrike_fb
 CRFBT fbt 0 32f
@@ -43,23 +46,21 @@ CROUTT outt 0 20f
 .control
 set num_threads=1
 set wr_singlescale
-save outg outgf fbg ing ing_drv vpg#branch outs ins ins_drv outt vdds#branch
-+ inoise_spectrum onoise_spectrum onoise_total
-+ @m.xg.xbias.xmno.msky130_fd_pr__nfet_01v8[id] @m.xs.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-+ @m.xt.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save outg outgf fbg ing ing_drv vpg#branch outs ins ins_drv outt vdds#branch viddg#branch
++ viddt#branch inoise_spectrum onoise_spectrum onoise_total
 
 * operating point
 op
-let ibg = @m.xg.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-let ibs = @m.xs.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-let ibt = @m.xt.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let iddg = i(VIDDG)
+let idds = -i(VDDS)
+let iddt = i(VIDDT)
 let vout_dc = v(outg)
 let vfb_dc = v(fbg)
 let vin_dc = v(ing)
 let vfollow = v(outs)
-echo "op ib_g = $&ibg"
-echo "op ib_s = $&ibs"
-echo "op ib_t = $&ibt"
+echo "op idd_g = $&iddg"
+echo "op idd_s = $&idds"
+echo "op idd_t = $&iddt"
 echo "op vout = $&vout_dc"
 echo "op vfb = $&vfb_dc"
 echo "op vin = $&vin_dc"

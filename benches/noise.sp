@@ -14,9 +14,9 @@ set num_threads=1
 set wr_singlescale
 * keep the default solver: KLU breaks .noise
 op
-let ib = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let idd = -i(VDD)
 let err = abs(v(out) - v(inp))
-if ib > 1e-6 & err < 0.02
+if idd > 20e-6 & err < 0.02
   noise v(out) VINP lin 1 100k 100k
   let vn = inoise_spectrum*1e9
   echo "vn_nv_rthz = $&vn"
@@ -26,7 +26,7 @@ if ib > 1e-6 & err < 0.02
   setplot previous
   wrdata noise.dat inoise_spectrum
 else
-  echo "noise: circuit not alive: I_B $&ib A, abs(OUT - INP) $&err V; no figure"
+  echo "noise: circuit not alive: I(VDD) $&idd A, abs(OUT - INP) $&err V; no figure"
 end
 .endc
 .end

@@ -11,15 +11,15 @@ XDUT vdd 0 en inp out out shrike_amp
 CL out 0 2p
 .control
 set num_threads=1
-save out inp @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save out inp vdd#branch
 op
-let ib = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let idd = -i(VDD)
 let vos = v(out) - v(inp)
-if ib > 1e-6 & abs(vos) < 0.02
+if idd > 20e-6 & abs(vos) < 0.02
   let vos_mv = vos*1e3
   echo "vos_mv = $&vos_mv"
 else
-  echo "offset: circuit not alive: I_B $&ib A, OUT - INP $&vos V; no figure"
+  echo "offset: circuit not alive: I(VDD) $&idd A, OUT - INP $&vos V; no figure"
 end
 .endc
 .end

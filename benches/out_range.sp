@@ -17,19 +17,19 @@ CROUT out 0 20f
 CL out 0 2p
 .control
 set num_threads=1
-save out inp @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save out inp vdd#branch
 
 * Under hsa each point starts again with gmin stepping, so the step is kept at 5 mV and the ends
 * are interpolated between points.
 dc VINP 0 1.1 0.005
-let ib = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let idd = -i(VDD)
 let fail = -1e30
-let m_ib = fail
+let m_idd = fail
 let m_mid = fail
-meas dc m_ib find ib at=0.4
+meas dc m_idd find idd at=0.4
 meas dc m_mid find v(out) at=0.4
 let err = abs(m_mid - 0.8)
-if m_ib > 1e-6 & err < 0.02
+if m_idd > 20e-6 & err < 0.02
 
   * least-squares line over the middle
   let x = v(inp)
@@ -66,7 +66,7 @@ if m_ib > 1e-6 & err < 0.02
     echo "out_range: no end found or too few points in the fit; no figure"
   end
 else
-  echo "out_range: circuit not alive: I_B $&m_ib A, OUT $&m_mid V at INP 0.4 V; no figure"
+  echo "out_range: circuit not alive: I(VDD) $&m_idd A, OUT $&m_mid V at INP 0.4 V; no figure"
 end
 .endc
 .end

@@ -9,11 +9,11 @@ XDUT vdd 0 en inp out out shrike_amp
 CL out 0 2p
 .control
 set num_threads=1
-save out vdd @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save out vdd vdd#branch
 op
-let ib = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let idd = -i(VDD)
 let err = abs(v(out) - 0.5)
-if ib > 1e-6 & err < 0.02
+if idd > 20e-6 & err < 0.02
   ac dec 20 10 10meg
   let rej = -db(v(out)/v(vdd))
   * a failed meas keeps its old value, so each starts from a sentinel
@@ -29,7 +29,7 @@ if ib > 1e-6 & err < 0.02
   end
 else
   let vout = v(out)
-  echo "psrr: circuit not alive: I_B $&ib A, OUT $&vout V; no figure"
+  echo "psrr: circuit not alive: I(VDD) $&idd A, OUT $&vout V; no figure"
 end
 .endc
 .end

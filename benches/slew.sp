@@ -12,13 +12,13 @@ XDUT vdd 0 en inp out out shrike_amp
 CL out 0 2p
 .control
 set num_threads=1
-save out inp @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save out inp vdd#branch
 tran 0.1n 3u 0 0.5n
-let ib = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-meas tran m_ib find ib at=0.99u
+let idd = -i(VDD)
+meas tran m_idd find idd at=0.99u
 meas tran m_v0 find v(out) at=0.99u
 let err = abs(m_v0 - 0.2)
-if m_ib > 1e-6 & err < 0.02
+if m_idd > 20e-6 & err < 0.02
   meas tran m_r20 when v(out)=0.28 rise=1 from=1u
   meas tran m_r80 when v(out)=0.52 rise=1 from=1u
   meas tran m_f80 when v(out)=0.52 fall=1 from=2u
@@ -28,7 +28,7 @@ if m_ib > 1e-6 & err < 0.02
   echo "rise_v_per_us = $&sr_r"
   echo "fall_v_per_us = $&sr_f"
 else
-  echo "slew: circuit not alive: I_B $&m_ib A, OUT $&m_v0 V before the edge; no figure"
+  echo "slew: circuit not alive: I(VDD) $&m_idd A, OUT $&m_v0 V before the edge; no figure"
 end
 .endc
 .end

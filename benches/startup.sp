@@ -4,6 +4,7 @@ startup: shrike-amp power-up with EN tied to VDD (10 us and 1 ms ramps), then EN
 * after EN's edges, and a supply or I_B sample can be 1 % off though every node has settled.
 .option reltol=1e-4 method=gear
 .include cells/shrike_amp.spice
+.include cells/shrike_core.spice
 .param tramp=10u
 .param ten_lo=50u
 .param ten_hi=60u
@@ -12,6 +13,9 @@ startup: shrike-amp power-up with EN tied to VDD (10 us and 1 ms ramps), then EN
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
 VIDD1 vdd vdd1 0
 VIDD2 vdd vdd2 0
+* the reference's own share of each, for its loop's settling
+VIDDB1 vdd1 vddb1 0
+VIDDB2 vdd2 vddb2 0
 
 * EN driver
 * EN comes from a kit inverter on the ramped supply, so EN tied high rides the ramp through the
@@ -25,18 +29,27 @@ VINP1 inps1 0 0.2
 RINP1 inps1 inp1 2k
 VINP2 inps2 0 0.6
 RINP2 inps2 inp2 2k
-XDUT vdd1 0 en inp1 out1 out1 shrike_amp
-XDUT2 vdd2 0 en inp2 out2 out2 shrike_amp
+* Each macro is its two blocks, wired as shrike_amp wires them, so that ngspice's .probe can read
+* I_B at the reference's IB pin: the extracted blocks keep no device names.
+XBIAS1 vddb1 0 en enb1 ib1 shrike_bias
+XCORE1 vdd1 0 inp1 out1 out1 ib1 en enb1 shrike_core
+XBIAS2 vddb2 0 en enb2 ib2 shrike_bias
+XCORE2 vdd2 0 inp2 out2 out2 ib2 en enb2 shrike_core
+.probe i(XBIAS1,5) i(XBIAS2,5)
 CL1 out1 0 2p
 CL2 out2 0 2p
 
 .control
 set num_threads=1
-set ib_vec = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-set su_vec = @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
-set ib2_vec = @m.xdut2.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-set su2_vec = @m.xdut2.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
-save i(vidd1) i(vidd2) $ib_vec $su_vec $ib2_vec $su2_vec
+* I_B into each IB pin, the start-up node S, which holds MSU off while it sits low, and the
+* reference's supply, twice its loop current
+set ib_vec = i(xbias1:ib)
+set su_vec = v(xbias1.s)
+set ref_vec = i(viddb1)
+set ib2_vec = i(xbias2:ib)
+set su2_vec = v(xbias2.s)
+set ref2_vec = i(viddb2)
+save i(vidd1) i(vidd2) $ib_vec $su_vec $ib2_vec $su2_vec $ref_vec $ref2_vec
 
 * every meas starts from a sentinel, so a failed one prints no figure
 let fail = -1e30
@@ -60,16 +73,18 @@ meas tran idden avg idd_t from=57u to=60u
 meas tran ib3 avg ib_t from=95u to=100u
 meas tran su3 avg su_t from=95u to=100u
 
-* restart overshoot, ringing and settling, worst amplifier
-* Ringing counts the crossings of final +-1 % after the peak: 1 is a clean settle, and every
-* excursion out of the band and back adds 2.
+* restart overshoot, ringing and settling of the reference's loop, worst amplifier
+* They are read on the reference's supply current, because the current at the IB pin also
+* carries the discharge of the IB node while the core's PB node slews down after EN (about 2 %
+* of I_B for 500 ns). Ringing counts the crossings of final +-1 % after the peak: 1 is a clean
+* settle, and every excursion out of the band and back adds 2.
 let overshoot = fail
 let ringing = fail
 let settle = fail
 let dead = 0
 let npts = length(time)
 let window = (time gt 60u) * (time lt 95u)
-foreach vec $ib_vec $ib2_vec
+foreach vec $ref_vec $ref2_vec
   let ib_r = $vec
   let fin = fail
   let peak = fail
@@ -119,7 +134,7 @@ alterparam tramp=1m
 alterparam ten_lo=2m
 alterparam ten_hi=3m
 reset
-save i(vidd1) i(vidd2) $ib_vec $su_vec $ib2_vec $su2_vec
+save i(vidd1) i(vidd2) $ib_vec $su_vec $ib2_vec $su2_vec $ref_vec $ref2_vec
 tran 100n 1.05m 0 1u uic
 let ib_t = ($ib_vec + $ib2_vec - abs($ib_vec - $ib2_vec))/2
 let su_t = (abs($su_vec) + abs($su2_vec) + abs(abs($su_vec) - abs($su2_vec)))/2
@@ -138,8 +153,8 @@ let su3 = $r_su3
 let overshoot = $r_overshoot
 let ringing = $r_ringing
 let settle = $r_settle
-* iref_ua is the least start, or 0 if a start ends at or under 1 uA or MSU still carries over
-* 1 % of I_B
+* iref_ua is the least start, or 0 if a start ends at or under 1 uA or the start-up node S, MSU's
+* gate, still sits over 0.1 V (it rests within 20 mV of VSS once I_B flows)
 let ok = 1
 if ib1 > -1e29
   let fig = ib1*1e6
@@ -169,9 +184,9 @@ if idden > -1e29
 end
 if overshoot > -1e29
   let fig = settle*1e9
-  echo "ib_overshoot_pct = $&overshoot"
-  echo "ib_ringing_count = $&ringing"
-  echo "ib_settle_ns = $&fig"
+  echo "ref_overshoot_pct = $&overshoot"
+  echo "ref_ringing_count = $&ringing"
+  echo "ref_settle_ns = $&fig"
 end
 if su1 > -1e29 & su2 > -1e29 & su3 > -1e29
   let sumax = abs(su1)
@@ -181,8 +196,8 @@ if su1 > -1e29 & su2 > -1e29 & su3 > -1e29
   if abs(su3) > sumax
     let sumax = abs(su3)
   end
-  let fig = sumax*1e6
-  echo "istartup_ua = $&fig"
+  let fig = sumax*1e3
+  echo "startup_node_mv = $&fig"
 else
   let ok = 0
 end
@@ -198,7 +213,7 @@ if ok > 0
   if least <= 1u
     let iref = 0
   end
-  if abs(su1) > 0.01*abs(ib1) | abs(su2) > 0.01*abs(ib2) | abs(su3) > 0.01*abs(ib3)
+  if sumax > 0.1
     let iref = 0
   end
   echo "iref_ua = $&iref"

@@ -21,20 +21,20 @@ CL out 0 2p
 .control
 set num_threads=1
 set wr_singlescale
-save out @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save out vdd#branch
 tran 0.1n 3u 0 0.5n
-let ib = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-meas tran m_ib find ib at=0.99u
+let idd = -i(VDD)
+meas tran m_idd find idd at=0.99u
 meas tran m_v0 find v(out) at=0.99u
 let err = abs(m_v0 - 0.3)
-if m_ib > 1e-6 & err < 0.02
+if m_idd > 20e-6 & err < 0.02
   wrdata step.dat v(out)
   * R6: the same step at half the step and a tenth of reltol; the post prints how far it moves
   option reltol=1e-6
   tran 0.05n 3u 0 0.25n
   wrdata step_fine.dat v(out)
 else
-  echo "step: circuit not alive: I_B $&m_ib A, OUT $&m_v0 V before the step; no trace written"
+  echo "step: circuit not alive: I(VDD) $&m_idd A, OUT $&m_v0 V before the step; no trace written"
   shell echo "the step bench found the circuit dead, so no settle_ns" > step.dead
 end
 .endc

@@ -14,18 +14,16 @@ CROUT out 0 20f
 CL out 0 2p
 .control
 set num_threads=1
-save out vdd#branch @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save out vdd#branch
 tran 10n 40u 0 20n uic
-let ib = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
-meas tran m_ib find ib at=40u
 meas tran m_vout find v(out) at=40u
 meas tran m_idd avg i(VDD) from=35u to=40u
 let err = abs(m_vout - 0.8)
-if m_ib > 1e-6 & err < 0.02
+if -m_idd > 20e-6 & err < 0.02
   let idd_ua = -m_idd*1e6
   echo "idd_ua = $&idd_ua"
 else
-  echo "supply: circuit not alive: I_B $&m_ib A, OUT $&m_vout V at the end; no figure"
+  echo "supply: circuit not alive: I(VDD) $&m_idd A, OUT $&m_vout V at the end; no figure"
 end
 .endc
 .end

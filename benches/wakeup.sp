@@ -25,22 +25,22 @@ CL out 0 2p
 
 .control
 set num_threads=1
-save out en vdd @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+save out en vdd vdd#branch
 let fail = -1e30
 
 tran 0.2n 32u 0 2n
-let ib = @m.xdut.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let idd = -i(VDD)
 let half = vecmax(v(vdd))/2
 set r_half = $&half
-let m_ib = fail
+let m_idd = fail
 let m_fin = fail
 let m_en = fail
-meas tran m_ib avg ib from=27u to=32u
+meas tran m_idd avg idd from=27u to=32u
 meas tran m_fin avg v(out) from=27u to=32u
 meas tran m_en when v(en)=$r_half rise=1
 let err = abs(m_fin - 0.8)
 let wake = fail
-if m_ib > 1e-6 & err < 0.02 & m_en > -1e29
+if m_idd > 20e-6 & err < 0.02 & m_en > -1e29
   let dev = abs(v(out) - m_fin)/m_fin
   let m_settle = fail
   meas tran m_settle when dev=1e-3 cross=last from=$&m_en
@@ -48,7 +48,7 @@ if m_ib > 1e-6 & err < 0.02 & m_en > -1e29
     let wake = m_settle - m_en
   end
 else
-  echo "wakeup: circuit not alive: I_B $&m_ib A, OUT $&m_fin V at the end; no figure"
+  echo "wakeup: circuit not alive: I(VDD) $&m_idd A, OUT $&m_fin V at the end; no figure"
 end
 set r_wake = $&wake
 

@@ -28,7 +28,7 @@ FINAL_WINDOW = 100e-9  # s, the final value's window at the record's end
 NOISE_BAND = (10.0, 100e6)  # Hz, output noise integrated over the .noise sweep
 RANGE_ERROR = 5e-3  # V, the error that bounds the input and output ranges
 SUPPLY_SHIFT = 0.02  # the follower's supply current move that bounds the input range
-LIVE_IB = 1e-6  # A, least I_B of a live reference
+LIVE_IDD = 20e-6  # A, least supply of a live amplifier, about I_B = 1 uA at 20 x I_B
 
 
 class ModelError(Exception):
@@ -255,7 +255,7 @@ def read_log(text: str) -> dict:
                 values[m[2]] = float(m[3])
             except ValueError:
                 raise ModelError(f"unparsed line in the block simulations' log: {line!r}")
-    need = ("ib_g", "ib_s", "ib_t", "vout", "vfb", "vin", "vfollow", "onoise_total")
+    need = ("idd_g", "idd_s", "idd_t", "vout", "vfb", "vin", "vfollow", "onoise_total")
     missing = [k for k in need if k not in values]
     if missing:
         raise ModelError(f"the block simulations printed no {', '.join(missing)}")
@@ -263,9 +263,9 @@ def read_log(text: str) -> dict:
 
 
 def check_alive(op: dict, vdd: float) -> None:
-    if min(op["ib_g"], op["ib_s"], op["ib_t"]) < LIVE_IB:
-        raise ModelError(f"a reference is dead: I_B {op['ib_g']:.3g}, {op['ib_s']:.3g}, "
-                         f"{op['ib_t']:.3g} A")
+    if min(op["idd_g"], op["idd_s"], op["idd_t"]) < LIVE_IDD:
+        raise ModelError(f"an amplifier is dead: supply {op['idd_g']:.3g}, {op['idd_s']:.3g}, "
+                         f"{op['idd_t']:.3g} A")
     if abs(op["vfollow"] - 0.2) > 0.02:
         raise ModelError(f"the follower sits at {op['vfollow']:.4g} V against 0.2 V")
     if not 0.05 < op["vout"] < vdd - 0.1:

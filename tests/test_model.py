@@ -115,9 +115,9 @@ def test_span_around_the_operating_point():
         m.span(x, error, 0.9)
 
 
-LOG = """op ib_g = 1.0e-05
-op ib_s = 1.0e-05
-op ib_t = 1.0e-05
+LOG = """op idd_g = 2.0e-04
+op idd_s = 2.0e-04
+op idd_t = 2.0e-04
 op vout = 0.7998
 op vfb = 0.3999
 op vin = 0.4
@@ -139,7 +139,7 @@ def test_read_log_refuses_missing_or_garbled_lines(text):
 
 
 def test_a_dead_reference_gives_no_model():
-    values = m.read_log(LOG.replace("ib_t = 1.0e-05", "ib_t = 1.0e-12"))
+    values = m.read_log(LOG.replace("idd_t = 2.0e-04", "idd_t = 1.0e-08"))
     with pytest.raises(m.ModelError):
         m.check_alive(values, 1.8)
 
