@@ -9,7 +9,7 @@ SIM_BENCHES = ac loop slew step
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff gds layout layout-png baseline model grid plots clean
+.PHONY: sim test pytest signoff gds layout antenna layout-png baseline model grid plots clean
 
 # The Python environment: the packages that the project imports, from PyPI.
 $(VENV)/.ready: requirements.txt
@@ -31,24 +31,32 @@ RUN_CONFIGS = status=0; for config in $(CONFIGS); do signoff run $$config || sta
 signoff: $(VENV)/.ready layout
 	$(RUN_CONFIGS); exit $$status
 
-# the test command: pytest, the drawn core, the whole sign-off of each configuration, then what is
-# still open
-test: pytest layout
+# the test command: pytest, the drawn cells, their antenna check, the whole sign-off of each
+# configuration, then what is still open
+test: pytest layout antenna
 	$(RUN_CONFIGS); echo "--- signoff/pending: open items ---"; cat signoff/pending; exit $$status
 
-# each drawn leaf's GDS from its script; make layout adds Magic's extraction and netgen's match,
-# each leaf in its own configuration
-LEAVES := $(filter-out draw,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
+# each drawn leaf's GDS from its script, the macro assembled from them, and the LEF abstracts;
+# make layout adds Magic's extraction and netgen's match, each cell in its own configuration
+LEAVES := $(filter-out draw shrike_amp,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
+DRAWN := $(LEAVES) shrike_amp
+ABSTRACTS := shrike_amp shrike_fb
 
 gds: | $(VENV)/.ready
 	for cell in $(LEAVES); do python3 layout/$$cell.py build/gds/$$cell.gds || exit 1; done
+	python3 layout/shrike_amp.py build/gds/shrike_amp.gds
+	for cell in $(ABSTRACTS); do python3 -m shrike.lef build/gds/$$cell.gds build/lef/$$cell.lef || exit 1; done
 
 layout: gds
-	for cell in $(LEAVES); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
-# the layout's picture in doc/, from the same script
+# Magic's antenna rules on every drawn cell and the macro
+antenna: gds
+	python3 -m shrike.antenna $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+
+# the layouts' pictures in doc/, from the same scripts
 layout-png: gds
-	python3 layout/shrike_core.py build/gds/shrike_core.gds --png doc/shrike_core_layout.png
+	for cell in $(DRAWN); do python3 layout/$$cell.py build/gds/$$cell.gds --png doc/$${cell}_layout.png || exit 1; done
 
 # the model's settled output, error and settling time, fitted at that corner first
 model: $(VENV)/.ready gds

@@ -214,7 +214,7 @@ class Row:
 
     @staticmethod
     def place(devices, islands, x, y, gaps=None):
-        # gaps: the space after each island but the last, where a well edge must pass between them
+        # gaps holds the space after each island but the last, wider where a well edge passes
         gaps = gaps or [ISLAND_GAP] * len(islands)
         placed = []
         for island, gap in zip(islands, list(gaps) + [ISLAND_GAP]):
