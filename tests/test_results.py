@@ -65,8 +65,10 @@ def run(tmp_path, monkeypatch):
     (folder / "spec" / "table.md").write_text(TABLE)
     (folder / "spec" / "values.csv").write_text(CSV)
     (folder / "report.json").write_text(json.dumps(REPORT))
-    (folder / "netlists" / "shrike_core.spice").write_text(
-        "* shrike_core, extracted by Magic\n.subckt shrike_core VDD VSS\n.ends\n")
+    for cell in ("shrike_bias", "shrike_core"):
+        (folder / "netlists" / f"{cell}.spice").write_text(
+            f"* {cell}, extracted by Magic\n.subckt {cell} VDD VSS\n.ends\n")
+    (folder / "netlists" / "shrike_fb.schematic.spice").write_text("* shrike_fb\n")
     return folder
 
 
@@ -77,13 +79,14 @@ def args(folder, *more):
 def test_table_rows(run, capsys):
     assert main(args(run)) == 0
     lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "| row | limit | tt | worst (where) | status | reference | core | divider |"
     assert lines[2] == ("| gain | at least 66 dB | 78.4 | 76 (ss_hot) | met on the schematic "
-                        "| extracted |")
+                        "| extracted | extracted | schematic |")
     assert lines[3] == ("| vos | at most 3 mV | 1.9 | 2 (ss_cold, sigma of 100 samples) "
-                        "| met on the schematic | extracted |")
+                        "| met on the schematic | extracted | extracted | schematic |")
     assert lines[4] == ("| noise | at most 30 nV/rtHz | 26.8 | 33.5 (ff_hot) "
-                        "| missed on the schematic (stretch) | extracted |")
-    assert lines[5] == "| model | at most 15 % |  |  | not measured, pending |  |"
+                        "| missed on the schematic (stretch) | extracted | extracted | schematic |")
+    assert lines[5] == "| model | at most 15 % |  |  | not measured, pending |  |  |  |"
 
 
 def test_status_is_signoffs(run, capsys):
@@ -126,7 +129,8 @@ def test_unparsed_line_is_an_error(tmp_path):
 
 
 @pytest.mark.parametrize("remove", ["spec/values.csv", "spec/table.md", "report.json",
-                                    "netlists/shrike_core.spice"])
+                                    "netlists/shrike_core.spice", "netlists/shrike_bias.spice",
+                                    "netlists/shrike_fb.schematic.spice"])
 def test_missing_file_fails(run, capsys, remove):
     (run / remove).unlink()
     assert main(args(run)) == 1
