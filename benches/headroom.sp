@@ -113,7 +113,12 @@ echo "rzgm6_err_pct = $&erz"
 save outa inpa @m.xa.xcore.x1.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xa.xcore.x1.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xa.xcore.x1.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xa.xcore.x1.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xa.xcore.x1.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xa.xcore.x1.xm5.msky130_fd_pr__pfet_01v8[vdsat]
-dc VINA 0.05 0.7 0.005
+* A slow ramp of INP (1 mV/us, so the follower lags by 10 uV) stands in for a DC sweep, because
+* under the sign-off's settings each point of a sweep restarts with gmin stepping; linearize puts
+* it back on a 5 mV grid.
+alter @VINA[pwl] = [ 0 0.05 650u 0.7 ]
+tran 5u 650u 0 1u
+linearize
 let h1 = abs(@m.xa.xcore.x1.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.x1.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let h2 = abs(@m.xa.xcore.x1.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.x1.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let h5 = abs(@m.xa.xcore.x1.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xcore.x1.xm5.msky130_fd_pr__pfet_01v8[vdsat])

@@ -19,17 +19,21 @@ CL out 0 2p
 set num_threads=1
 save out inp vdd#branch
 
-* Under hsa each point starts again with gmin stepping, so the step is kept at 5 mV and the ends
-* are interpolated between points.
-dc VINP 0 1.1 0.005
-let idd = -i(VDD)
+op
 let fail = -1e30
-let m_idd = fail
-let m_mid = fail
-meas dc m_idd find idd at=0.4
-meas dc m_mid find v(out) at=0.4
+let m_idd = -i(VDD)
+let m_mid = v(out)
 let err = abs(m_mid - 0.8)
+set r_idd = $&m_idd
+set r_mid = $&m_mid
 if m_idd > 20e-6 & err < 0.02
+
+  * A slow ramp of INP stands in for a DC sweep, because under the sign-off's settings each
+  * point of a sweep restarts with gmin stepping. The loop's lag at 1.1 mV/us of output, about
+  * 25 uV, is a shift that the line takes up.
+  alter @VINP[pwl] = [ 0 0 2000u 1.1 ]
+  tran 2u 2000u 0 2u
+  let fail = -1e30
 
   * least-squares line over the middle
   let x = v(inp)
@@ -45,17 +49,17 @@ if m_idd > 20e-6 & err < 0.02
   let line = icpt + slope*x
   let dev = abs(y - line)/(abs(line) + 1e-12)
 
-  * ends, interpolated between points
-  let x_mid = (0.8 - icpt)/slope
-  let x_low = fail
-  let x_high = fail
-  meas dc x_low when dev=1e-3 cross=last to=x_mid
-  meas dc x_high when dev=1e-3 cross=1 from=x_mid
-  if n >= 10 & x_low > -1e29 & x_high > -1e29
+  * ends, interpolated between points, walking out from the middle
+  let t_mid = (0.8 - icpt)/slope*2000u/1.1
+  let t_low = fail
+  let t_high = fail
+  meas tran t_low when dev=1e-3 cross=last to=t_mid
+  meas tran t_high when dev=1e-3 cross=1 from=t_mid
+  if n >= 10 & t_low > -1e29 & t_high > -1e29
     let out_low = fail
     let out_high = fail
-    meas dc out_low find v(out) at=x_low
-    meas dc out_high find v(out) at=x_high
+    meas tran out_low find v(out) at=t_low
+    meas tran out_high find v(out) at=t_high
     if out_low > -1e29
       echo "out_low_v = $&out_low"
     end
@@ -66,7 +70,7 @@ if m_idd > 20e-6 & err < 0.02
     echo "out_range: no end found or too few points in the fit; no figure"
   end
 else
-  echo "out_range: circuit not alive: I(VDD) $&m_idd A, OUT $&m_mid V at INP 0.4 V; no figure"
+  echo "out_range: circuit not alive: I(VDD) $r_idd A, OUT $r_mid V at INP 0.4 V; no figure"
 end
 .endc
 .end
