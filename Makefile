@@ -24,9 +24,18 @@ sim: $(VENV)/.ready gds
 pytest: $(VENV)/.ready
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, but the limits that they include; sets status in the recipe
+# every configuration in signoff/, but the limits that they include, side by side, each into its
+# own log, then every log in order; sets status in the recipe
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
-RUN_CONFIGS = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done
+RUN_CONFIGS = status=0; mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+	done
 
 signoff: $(VENV)/.ready layout
 	$(RUN_CONFIGS); exit $$status
