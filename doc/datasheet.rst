@@ -11,9 +11,9 @@ temperature. A beta-multiplier reference on res_high_po, with its own start-up c
 both stages. There is no trim and no logic. The enable is a pin.
 
 Unless stated otherwise, every figure comes from the whole sign-off run of ``.ci/run`` (``make
-test``) on commit cfd0b09, with the core (both stages, the nulling device and the replica)
-simulated from Magic's extraction of its layout (capacitance only) and the reference and the
-feedback divider on their schematics. "Five corners" are those of the specification's limits:
+test``) on commit 3f31c46, with the reference, the core (both stages, the nulling device and the
+replica) and the feedback divider each simulated from Magic's extraction of its layout
+(capacitance only). "Five corners" are those of the specification's limits:
 
 ========  =======  =====  ======  ==========
 corner    process  VDD    temp    res, cap
@@ -69,36 +69,36 @@ limit is one-sided.
 parameter                                 min     tt      max     limit           worst corner
 ========================================  ======  ======  ======  ==============  =============
 open-loop DC gain (dB)                    72.71   73.39   73.39   >= 66           ff_hot
-unity-gain bandwidth (MHz)                11.61   15.05   20.07   >= 10           ss_cold
-phase margin, follower (deg)              73.09   77.33   80.44   >= 55           ff_cold
-phase margin, gain 2 (deg)                61.21   65.78   69.44   >= 55           ss_hot
-slew rate, rising (V/us)                  7.53    12.56   19.95   >= 5            ss_cold
-slew rate, falling (V/us)                 8.44    13.14   19.56   >= 5            ss_cold
-input offset sigma, 100 samples (mV)      1.55    1.57    1.57    <= 3            ff_hot
-gain-2 settling, 0.15 to 0.40 V (ns)      104.1   106.6   149.7   <= 500          ss_cold
+unity-gain bandwidth (MHz)                11.62   15.05   20.06   >= 10           ss_cold
+phase margin, follower (deg)              73.09   77.32   80.63   >= 55           ff_cold
+phase margin, gain 2 (deg)                61.36   66.05   69.70   >= 55           ss_hot
+slew rate, rising (V/us)                  7.53    12.56   19.97   >= 5            ss_cold
+slew rate, falling (V/us)                 8.45    13.14   19.59   >= 5            ss_cold
+input offset sigma, 100 samples (mV)      1.61    1.64    1.64    <= 3            ff_hot
+gain-2 settling, 0.15 to 0.40 V (ns)      102.8   106.8   148.9   <= 500          ss_cold
 supply current, gain 2 (uA)                       200.1           <= 280          tt only
-reference current after start-up (uA)     6.50    10.00   15.25   >= 1            ss_cold
+reference current after start-up (uA)     6.51    10.00   15.27   >= 1            ss_cold
 input noise at 100 kHz (nV/rtHz)          16.9    21.6    27.6    <= 30 stretch   ff_hot
 loop gain at gain 2, INP 0.15 V (dB)      53.5    60.5    61.7    >= 40           ff_hot
 gain-2 output error at INP 0.15 V (%)     0.007   0.027   0.061   <= 1            ss_cold
 PSRR from VDD, 1 kHz (dB)                 87.4    92.4    98.8    >= 60           ss_cold
 PSRR from VDD, 100 kHz (dB)               72.5    74.1    74.9    >= 40           ss_cold
 CMRR, 1 kHz (dB)                          83.5    96.1    97.8    >= 60           ss_hot
-output range at gain 2, low end (V)       0.116   0.168   0.245   <= 0.3          ff_hot
-output range at gain 2, high end (V)      1.556   1.761   1.949   >= 1.2          ss_hot
-wake-up from EN, to 0.1 % (us)            0.41    0.55    0.92    <= 10           ss_cold
+output range at gain 2, low end (V)       0.115   0.167   0.244   <= 0.3          ff_hot
+output range at gain 2, high end (V)      1.555   1.761   1.948   >= 1.2          ss_hot
+wake-up from EN, to 0.1 % (us)            0.41    0.56    0.93    <= 10           ss_cold
 ========================================  ======  ======  ======  ==============  =============
 
-The phase-margin spread over the five corners is 7.35 deg (80.44 deg at ff_hot less 73.09 deg
+The phase-margin spread over the five corners is 7.54 deg (80.63 deg at ff_hot less 73.09 deg
 at ff_cold), within the specification's stretch target of 8 deg. Input noise meets its
-stretch target of 30 nV/rtHz at every corner. The offset sigma is of the extracted core's
+stretch target of 30 nV/rtHz at every corner. The offset sigma is of the extracted blocks'
 devices with the kit's mismatch, 100 fixed-seed samples a corner.
 
 PSRR is the ratio of a ripple on VDD to the follower's output, with INP at 0.5 V and the
 reference on the same supply. CMRR is measured in the follower, with one AC source in series
 with INP's drive and an equal one between OUT and INN, so that both inputs move together. Both
 figures in the table are those of matched devices. Over 100 fixed-seed mismatch samples at tt
-the worst PSRR at 1 kHz is 67.8 dB and the worst CMRR 67.8 dB, both against the same 60 dB.
+the worst PSRR at 1 kHz is 67.7 dB and the worst CMRR 67.5 dB, both against the same 60 dB.
 The output range is where the gain-2 output (the product's divider, 2 pF) stays within 0.1 %
 of the line fitted over OUT 0.6 to 1.0 V. The wake-up time runs from EN's rising edge, driven
 by a kit inverter, to the moment after which the gain-2 output stays within 0.1 % of its final
@@ -109,32 +109,76 @@ least 84.9 dB, 72.3 dB, 78.2 dB and at most 0.96 us (``signoff sim`` on commit 5
 CI). The output range holds there too but for fs, 125 C, res and cap low (see Known limits).
 
 The input common-mode range of the follower, where the input pair is saturated by 0.1 V
-(headroom bench, follower swept from 0.05 to 0.7 V, core on its schematic, the CI run of
-shrike_margins.toml):
+(headroom bench, follower's input ramped from 0.05 to 0.7 V and read on a 5 mV grid, blocks on
+their schematics, the CI run of shrike_margins.toml):
 
 ========  ===========  ===========
 corner    low (V)      high (V)
 ========  ===========  ===========
 tt        0.05         0.70
 ss_cold   0.05         0.65
-ss_hot    0.115        0.70
+ss_hot    0.12         0.70
 ff_cold   0.05         0.70
 ff_hot    0.145        0.70
 ========  ===========  ===========
 
-A low end of 0.05 V and a high end of 0.70 V are the ends of the sweep.
+A low end of 0.05 V and a high end of 0.70 V are the ends of the ramp.
 
-With EN low the whole macro draws 0.0025 uA at most over the five corners (start-up bench).
+With EN low the whole macro draws 0.0023 uA at most over the five corners (start-up bench).
 The reference starts with EN tied to VDD on supply ramps of 10 us and 1 ms
-and after EN is cycled, and settles with no ringing (one crossing of its final value) at every
-corner.
+and after EN is cycled, and its loop settles with no ringing (one crossing of its final supply
+current) at every corner.
 
-The core measures 7163 um2 and carries 1082 fF of extracted wiring capacitance. The Miller
-capacitor lies over the current sources, whose wiring stays in met2 and below. The core passes
-KLayout's and Magic's DRC and netgen's LVS.
+Layout
+~~~~~~
+
+The macro ``shrike_amp`` is the reference placed under the core, within the core's width, and
+joined to it (VDD, VSS, EN, ENB and IB) by met4 across a channel between them. It measures
+76.21 by 140.56 um (10712 um2) and uses li1 and met1 to met4. Its pins are met3 pads over the
+core's spines, labelled in the top cell:
+
+=====  =======================================
+pin    centre, um from the lower left corner
+=====  =======================================
+VDD    4.70, 107.14
+VSS    5.80, 61.23
+EN     3.60, 97.90
+INP    0.30, 80.99
+INN    1.40, 86.18
+OUT    60.33, 83.91
+=====  =======================================
+
+.. image:: shrike_amp_layout.png
+   :alt: layout of shrike_amp with its pins
+
+``make gds`` writes the LEF abstract of the macro (build/lef/shrike_amp.lef) and of the divider
+(build/lef/shrike_fb.lef): CLASS BLOCK, the cell's size, each pin as the metal under its label
+and every other piece of metal as an obstruction. signoff's lef check finds both true of their
+layouts. Magic's antenna check (``make antenna``) finds no violation on the reference, the core,
+the divider or the macro.
+
+===========  ==========  ===========  =====================
+cell         area (um2)  wiring (fF)  drawn by
+===========  ==========  ===========  =====================
+shrike_bias  1773        182          layout/shrike_bias.py
+shrike_core  7163        1082         layout/shrike_core.py
+shrike_fb    333         5.2          layout/shrike_fb.py
+shrike_amp   10712       1294         layout/shrike_amp.py
+===========  ==========  ===========  =====================
+
+The wiring is the extracted capacitance of each cell's nets, the macro's including its two
+blocks.
+
+Every cell passes KLayout's and Magic's DRC and netgen's LVS. The core's Miller capacitor lies
+over its current sources, whose wiring stays in met2 and below.
 
 .. image:: shrike_core_layout.png
    :alt: layout of shrike_core
+
+The divider's four res_high_po_0p69 segments lie side by side, R1 outside and R2 inside, so that
+a linear gradient moves both halves alike. Over 100 fixed-seed mismatch samples at tt, ss_cold
+and ff_hot, with its extracted wiring resistance, FB/OUT stays within 0.533 % of 0.5, against the
+0.75 % of its row, with a sigma of 0.20 %.
 
 Open-loop response
 ~~~~~~~~~~~~~~~~~~
@@ -152,7 +196,7 @@ Gain-2 step
    :alt: the gain-2 step at tt with the 0.1 % band
 
 INP steps from 0.15 to 0.40 V through 2 kohm with a 1 ns edge, and OUT settles to 0.1 % of
-its own final value in 106.6 ns at tt.
+its own final value in 106.8 ns at tt.
 
 Input noise
 ~~~~~~~~~~~
@@ -211,7 +255,7 @@ and the loop closes at beta = FB/OUT of the divider. The pair's current saturate
 inversion, so the dominant node moves at SR tanh(GBW e / SR), with SR the rising or the falling
 slew rate and e = INP + Vos - beta OUT the error. Its parameters come from block simulations
 that its command bench (benches/model.sp, through ``python3 -m shrike.model bench``) runs at the
-same corner with the bias, the extracted core and the divider:
+same corner with the extracted reference, core and divider:
 
 - A0, p1, p2 and z from the gain-2 loop gain T, with the divider driving the real INN, so the
   pole of R1 || R2 with C_INN is in it. The fit matches 1/(1 + T), the function through which
@@ -230,25 +274,25 @@ same corner with the bias, the extracted core and the divider:
   stepping.
 
 The same bench runs the transistor step (as the step bench) and prints the model's settling
-time against it. The CI run on commit cfd0b09:
+time against it. The CI run on commit 3f31c46:
 
 ========  ===========  ============  =======  ========  ======  ======  =========  =========
 corner    model (ns)   transistors   error    A0 (dB)   GBW     p2      z          SR +/-
                        (ns)                             (MHz)   (MHz)   (MHz)      (V/us)
 ========  ===========  ============  =======  ========  ======  ======  =========  =========
-tt        119.2        106.6         11.8 %   69.9      15.3    21.2    75.0       12.9/15.9
-ss_cold   155.3        149.7         3.7 %    69.0      11.8    19.6    69.8       7.6/12.0
-ss_hot    119.0        111.8         6.5 %    69.4      19.3    21.6    77.8       20.7/23.5
-ff_cold   93.3         104.1         10.3 %   69.9      20.9    24.6    82.5       14.7/17.6
-ff_hot    146.1        132.0         10.7 %   69.0      11.8    18.0    71.6       11.8/14.1
+tt        119.1        106.8         11.5 %   69.9      15.3    21.4    76.9       12.9/16.0
+ss_cold   152.5        148.9         2.4 %    69.0      11.8    19.9    70.3       7.6/12.0
+ss_hot    116.9        111.3         5.1 %    69.4      19.3    22.1    78.5       20.7/23.6
+ff_cold   93.4         102.8         9.2 %    69.9      20.9    24.9    84.5       14.7/17.6
+ff_hot    145.7        131.8         10.6 %   69.0      11.8    18.2    73.7       11.8/14.1
 ========  ===========  ============  =======  ========  ======  ======  =========  =========
 
 The model's error stays within the specification's 15 % at every corner. It settles later
 than the transistors at four corners, because the tanh transfer leaves it a little slower out of
-the slew than the pair, and 10 % earlier at ff_cold. Its settled output lies within 0.054 % of
+the slew than the pair, and 9 % earlier at ff_cold. Its settled output lies within 0.054 % of
 2 x 0.40 V at every corner, as do the transistors'. A0 is 3.4 to 3.8 dB under the ac bench's
 because the divider loads OUT and OUT sits at 0.8 V. Its output noise from 10 Hz to 100 MHz is
-158 to 258 uV rms against 179 to 299 uV from the transistors' .noise, 11 to 14 % low, since
+158 to 258 uV rms against 179 to 300 uV from the transistors' .noise, 11 to 14 % low, since
 the model's density is white with a flicker corner while the circuit's rises beyond the loop's
 bandwidth.
 
@@ -306,5 +350,6 @@ Known limits
   since the divider takes current from M6. The gain-2 phase margin stays at 61.2 deg or more.
 - The PSRR and CMRR rows of the five corners are without mismatch. Their worst over 100
   mismatch samples, at tt only, is 67.8 dB each.
-- The reference and the divider are not drawn, so their layout is not checked, nor antenna
-  and density rules.
+- Density rules are not run: the macro is not a finished tile, and the chip's fill covers it.
+- The route between the macro and the divider (FB to INN and OUT to R1) is the user's and lies in
+  neither extraction; the benches carry it as 32 fF on FB and 20 fF on OUT.

@@ -4,10 +4,8 @@ shrike-amp: design review
 The design reviews of shrike-amp found the faults below, each with a failing case that could be
 shown. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it with what that run showed. "The CI run" is the whole run of
-``.ci/run`` (``make test``) on commit cfd0b09: figures of the rows of signoff/shrike.toml are on
-the extracted core with the reference and the divider on their schematics; those of
-signoff/shrike_margins.toml are on the schematic; those of signoff/shrike_cross.toml on the
-extracted core. Severity is high where a row of the specification or the circuit's function
+``.ci/run`` (``make test``) on commit 3f31c46: figures of the rows of signoff/shrike.toml and signoff/shrike_cross.toml are on the extracted
+reference, core and divider; those of signoff/shrike_margins.toml are on the schematic. Severity is high where a row of the specification or the circuit's function
 fails, medium where a margin or a figure's accuracy is lost, and low where only a document or a
 procedure is wrong.
 
@@ -65,12 +63,12 @@ Review of the plan
      - The 0.1 % band equals ngspice's default accuracy.
      - medium
      - reltol 1e-5, vntol 1e-7, 0.5 ns steps, the step run again at half the step.
-     - Row settle_accuracy: settle_ns moves by 0.019 % at most.
+     - Row settle_accuracy: settle_ns moves by 0.024 % at most.
    * - R7
      - The divider fights the input capacitance and the second stage.
      - medium
      - I7 120 uA, R1 + R2 80 kohm.
-     - Loop bench at gain 2 with shrike_fb: PM 61.2 deg at worst (row pm_gain2).
+     - Loop bench at gain 2 with shrike_fb: PM 61.4 deg at worst (row pm_gain2).
    * - R8
      - The zero's target left out C_X and the MIM corner.
      - medium
@@ -91,8 +89,8 @@ Review of the plan
      - The disabled state was not off.
      - high
      - X, D1, VZ and OUT pulled down, PB up, the start-up cut by EN.
-     - Start-up bench, EN-low window: I(VDD) 0.0025 uA at most over the five corners and
-       0.0027 uA over the crossings, against 1 uA.
+     - Start-up bench, EN-low window: I(VDD) 0.0023 uA at most over the five corners and
+       0.0023 uA over the crossings, against 1 uA.
    * - R11
      - The start-up row judged one start, and not EN tied high.
      - high
@@ -112,7 +110,7 @@ Review of the plan
      - medium
      - Fit with shrike_fb as the load.
      - Model bench at the five corners: settled output within 0.054 % of 2 x 0.40 V, as the
-       transistors' (row model_gain_error); settling within 11.8 % of the transistors' (row
+       transistors' (row model_gain_error); settling within 11.5 % of the transistors' (row
        model_settling).
    * - R14
      - make targets' arguments were loose.
@@ -142,7 +140,7 @@ Second review of the plan
      - high
      - Fit the gain-2 loop gain with the divider driving the real INN; A(s) is T over the
        divider's measured ratio, and the loop closes at that ratio.
-     - Row model_settling: 3.7 to 11.8 % at the five corners; the model's p2 (18 to 25 MHz)
+     - Row model_settling: 2.4 to 11.5 % at the five corners; the model's p2 (18 to 25 MHz)
        holds the divider's pole with R_Z C_X and the mirror's.
 
 Review of the plan for the layout and model work
@@ -206,7 +204,7 @@ Review of the model and datasheet work
      - The model asks only for what the step sees: one pole and one zero beyond the dominant
        pole, fitted to 1/(1 + T) up to 4 times the crossover; the model says what each stands
        for.
-     - Model bench: error 3.7 to 11.8 % at the five corners; a fit of ln T itself missed by up
+     - Model bench: error 2.4 to 11.5 % at the five corners; a fit of ln T itself missed by up
        to 27 % on the first design (design failures, section 14). pytest recovers a known loop with the zero in
        either half-plane.
    * - M2
@@ -240,7 +238,7 @@ Review of the model and datasheet work
        settling time.
      - medium
      - None beyond the fit of M1: the model's overshoot at ss_cold stays inside the band and
-       its error there is 3.7 %.
+       its error there is 2.4 %.
      - Model bench at the five corners.
 
 Repairs after the first cut
@@ -298,7 +296,7 @@ Repairs after the first cut
      - high
      - M6 at L 0.8 with W/L 187, the replica at its density, the mirror balanced on the drawn
        core (design failures, section 8).
-     - shrike_cross.toml: gain-2 output within 0.075 % of 0.3 V there and 0.21 % at every
+     - shrike_cross.toml: gain-2 output within 0.074 % of 0.3 V there and 0.21 % at every
        crossing (row x_low_end_gain_error, met); loop gain 33.7 dB against 40 and the pair
        saturated only from 0.355 V, out of reach (signoff/pending).
    * - X2
@@ -310,14 +308,14 @@ Repairs after the first cut
      - Every other crossing: stability, settling and start-up.
      - high
      - None needed.
-     - shrike_cross.toml: PM 73.3 deg, UGB 10.8 MHz, settling 152 ns and start-up
+     - shrike_cross.toml: PM 73.3 deg, UGB 10.8 MHz, settling 151 ns and start-up
        6.43 uA at worst over the thirteen crossings.
    * - S1
      - PM spread 12.4 deg against the stretch target of 8.
      - low
      - M6 at L 0.8, Cc 1.09 pF, Mz resized (design failures, section 9); kept with the first
        stage of section 16.
-     - The CI run: 7.35 deg.
+     - The CI run: 7.54 deg.
    * - S2
      - Noise 33.5 nV/rtHz at ff_hot against the stretch target of 30.
      - low
@@ -387,7 +385,7 @@ Review of revision 2: the first stage
        pair's density), M6 at L 1 for the second stage's gain, and Mz one finger under the
        cancellation value (design failures, sections 16 and 17). The divider keeps its
        estimated route loads (FB 32 fF, OUT 20 fF) until it is drawn.
-     - Rows dc_gain (72.71 dB at ff_hot) and pm_gain2 (61.21 deg at ss_hot) in the CI run,
+     - Rows dc_gain (72.71 dB at ff_hot) and pm_gain2 (61.36 deg at ss_hot) in the CI run,
        against 72.6 dB and 60.5 deg.
    * - V7
      - The core's own row (core_gain) stood pending as a fault of the sign-off tool, though the
@@ -417,6 +415,72 @@ Review of revision 2: the first stage
      - low
      - Plain decks (psrr, cmrr, out_range, wakeup) with the benches' source impedances and loads,
        each a row of the project's own at the five corners.
-     - The CI run: PSRR 87.4 dB at 1 kHz and 72.5 dB at 100 kHz, CMRR 83.5 dB (67.8 dB at
-       worst over 100 mismatch samples at tt), output range 0.245 to 1.556 V, wake-up 0.92 us,
+     - The CI run: PSRR 87.4 dB at 1 kHz and 72.5 dB at 100 kHz, CMRR 83.5 dB (67.5 dB at
+       worst over 100 mismatch samples at tt), output range 0.244 to 1.555 V, wake-up 0.93 us,
        each at its worst corner.
+
+Review of revision 2: the whole macro drawn
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - V1
+     - The divider's ratio row could not pass at the planned 0.05 %: the kit's res_high_po
+       mismatch gives these segments a ratio sigma near 0.21 %.
+     - medium
+     - Four equal segments in ABBA with end dummies; the row holds every one of 100 samples
+       within 0.75 % of 0.5, with parasitics rc.
+     - Row fb_ratio of shrike_fb.toml in the CI run: 0.533 % at worst over 100 samples at
+       each of three corners, sigma 0.20 %.
+   * - V5
+     - The reference's 2,500 um2 takes the macro past its area budget.
+     - medium
+     - The reference under the core, within the core's width, the joined nets in a channel of
+       met4 levels between them.
+     - lvs of the CI run of shrike_amp.toml: shrike_amp.area_um2 = 10712 um2, under
+       14,000; shrike_bias 1773 um2, shrike_fb 333 um2.
+   * - V6
+     - Once the divider is drawn, its estimated FB and OUT wire loads (52 fF) are in neither
+       extraction, so the gain-2 phase margin reads about 2 deg high.
+     - medium
+     - Every bench with shrike_fb carries the user's route as bench capacitors: 32 fF on FB
+       (80 um to INN) and 20 fF on OUT (50 um to R1).
+     - Row pm_gain2 in the CI run: 61.36 deg at worst (ss_hot).
+   * - A1
+     - Every bench's check that the circuit is alive read the reference's output device by
+       name, which the extraction renames, so no bench would print a figure once the
+       reference is drawn.
+     - high
+     - The supply current (over 20 uA, about I_B = 1 uA) and the output judge a live circuit;
+       the start-up bench reads I_B at the IB pin with .probe (design failures, section 19).
+     - Planted faults bias_off_supply, bias_off_settling and bias_off_offset (the core's MEN
+       gated by ENB, in layout and schematic alike) caught in the CI run.
+   * - A2
+     - The reference's restart read at its IB pin counts 5 to 7 crossings, from the core's PB
+       node slewing, not from its loop.
+     - medium
+     - The loop's settling is read on the reference's own supply current (design failures,
+       section 20).
+     - Rows reference_ringing and x_reference_ringing: 1 crossing at every corner and crossing.
+   * - A3
+     - The circuit faults patched schematics that no longer reach the simulated netlists once
+       every block is extracted.
+     - high
+     - Each circuit fault (no_startup, bias_off, fb_segment) patches the layout script and the
+       schematic alike, with build = "make gds".
+     - The CI run of shrike.toml: all six faults caught.
+   * - A4
+     - An integrator has no macro to place: no top cell with pins, no LEF, no antenna check.
+     - high
+     - layout/shrike_amp.py assembles the macro with its pins on met3; shrike.lef writes the
+       LEF of shrike_amp and shrike_fb; make antenna runs Magic's antennacheck on every drawn
+       cell and the macro, in CI.
+     - The CI run: shrike_amp.toml SIGNOFF PASS (drc, lvs, pex, lef, macro_settling
+       148.9 ns at worst); make antenna: 0 violations on each of the four cells.

@@ -228,6 +228,12 @@ Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the
 - Cause: signoff starts ngspice with `set ngbehavior=hsa`, under which every point of a DC sweep
   restarts with gmin stepping; the two range sweeps at 5 mV steps took 140 s.
 - Fix: the sweeps step by 40 mV (input) and 20 mV (output). The bench takes about 45 s a corner.
+- Seen again with the first stage of section 16: 143 s a corner at tt (`signoff sim
+  signoff/shrike.toml model --corner tt` on commit 04479b4), of which the two sweeps took 65 s,
+  and the planted fault fb_segment, which runs the bench at five corners beside the other
+  faults, took 12 minutes of the CI run.
+- Fix: the ranges come from slow ramps (10 mV/us) in one transient, with the sources turned into
+  ramps by `alter` and back (commit 01208f9). The bench takes 50 s a corner.
 
 ## 16. The first stage at 4 x I_B: DC gain against the gain-2 phase margin
 
@@ -266,3 +272,55 @@ Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the
 - Fix: one finger fewer (R_Z gm6 3.35 at tt) puts the zero about 15 % under the output pole,
   whose lead covers it: pm_gain2 61.2 deg, with the PM spread 7.35 deg (same run, 7 fingers).
   The replica holds the new ratio as well as the old (row rz_tracking, target 3.43).
+
+## 18. The assembly's first joins were open
+
+- Seen: `signoff extract signoff/shrike_amp.toml shrike_amp` on the first drafts of
+  layout/shrike_amp.py reported the reference's VDD, EN, ENB and IB unmatched, then KLayout's
+  and Magic's DRC found met3 spacing of 15 nm (met3.2) and via3 spacing and enclosure faults.
+- Cause: a met4 link drawn between the ends of two spines ran 300 nm short of its vias where
+  the lower spine lay to the right; the risers from the reference stopped at the via's lower
+  edge; the riser of IB ran up beside the EN spine of the reference, 0.6 um away from its own;
+  a via on the EN port's 0.4 um pad lost its enclosure.
+- Fix: each link spans both vias; each riser covers its via; a riser that meets another net's
+  met3 on its way up starts from the nearest clear column, reached by a met4 hop at the port,
+  at least 0.5 um from it.
+
+## 19. Benches read devices that the extraction renames
+
+- Seen: once the reference was drawn, every bench's check that the circuit is alive read
+  @m.xdut.xbias.xmno...[id], which the extracted netlist does not hold, so no bench would have
+  printed a figure.
+- Cause: Magic's extraction numbers its devices; only net names survive.
+- Fix: a bench judges its amplifier alive by its supply current (over 20 uA, about I_B = 1 uA
+  in a macro drawing 20 x I_B) and its output. The start-up bench reads I_B at the reference's
+  IB pin with ngspice's .probe, and the start-up node S in place of MSU's current.
+
+## 20. I_B at the pin rings where the reference's loop does not
+
+- Seen: `signoff sim signoff/shrike.toml startup --corner tt` with I_B read at the IB pin gave
+  5 to 7 crossings of the final value +-1 % after the restart (row reference_ringing, at most
+  1), where MNO's own current, read by name on the schematic in the same run, gave 1.
+- Cause: after EN rises, the core's PB node (about 11 pF of gates) slews down for about 500 ns,
+  and the IB node follows it. Its capacitance discharges into the pin, so the pin current dips
+  1.15 % under its final value while MNO's current has settled.
+- Fix: the reference's settling (overshoot, ringing, settle time) is read on its own supply
+  current, twice its loop current, through a sense source of its own: 1 crossing at every
+  corner. I_B itself, at the pin, gives the start-up row.
+
+## 21. A planted fault that lvs could not match ran on unnamed nets
+
+- Seen: the planted fault no_startup, moved into the reference's layout and schematic, was
+  not caught by the startup row: the run printed no figure, because v(xbias1.s) did not exist.
+- Cause: the patch gave MSU's drain a net of its own on a new met2 track, which lay on the
+  tap's met2 and joined VSS. The faulty layout then did not match the faulty schematic, so
+  the extraction kept Magic's own net names.
+- Fix: MSU's drain goes on its own source SE, an existing track, in both views; lvs matches and
+  the startup row catches the fault (iref_ua 0 at every corner).
+
+## 22. npc.2 in the reference's start-up row
+
+- Seen: the first signoff run of shrike_bias.toml failed DRC on npc.2 between the gate bars of
+  MSU and MSE.
+- Cause: gate bars of two nets 0.27 um apart, closer than their npc allows.
+- Fix: MSU on a diffusion of its own, apart from MSE.
