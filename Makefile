@@ -9,7 +9,7 @@ SIM_BENCHES = ac loop slew step
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff gds layout antenna layout-png baseline model grid plots clean
+.PHONY: sim test pytest signoff gds layout antenna layout-png baseline model grid plots ab-benches ab-load clean
 
 # The Python environment: the packages that the project imports, from PyPI.
 $(VENV)/.ready: requirements.txt
@@ -82,6 +82,14 @@ grid: $(VENV)/.ready gds
 # the datasheet's plots; pm_corners.png needs make baseline first
 plots: $(VENV)/.ready gds
 	python3 -m doc.plots -j 2
+
+# the class-AB variant's copies of the class-A benches (benches/ab/make_ab.py)
+ab-benches:
+	python3 benches/ab/make_ab.py
+
+# the datasheet's figures of both macros into resistive loads: doc/ab_load.rst, doc/thd_load.png
+ab-load: $(VENV)/.ready gds
+	python3 -m doc.ab_load -j 2
 
 clean:
 	rm -rf build

@@ -170,3 +170,20 @@ def test_readme_markers(run):
     assert "| gain | at least 66 dB |" in text
     readme.write_text("# no markers\n")
     assert main(args(run, "--readme", str(readme))) == 1
+
+
+def test_a_second_table_under_its_own_markers(run):
+    from shrike.results import markers
+    (run / "netlists" / "shrike_core_ab.schematic.spice").write_text("* shrike_core_ab\n")
+    begin, end = markers("shrike_ab")
+    assert begin != BEGIN and end != END and "shrike_ab" in begin
+    readme = run.parent / "README.md"
+    readme.write_text(f"# x\n{BEGIN}\nCLASS A\n{END}\n{begin}\nSTALE AB\n{end}\ntail\n")
+    assert main(args(run, "--readme", str(readme), "--mark", "shrike_ab",
+                     "--core", "shrike_core_ab")) == 0
+    text = readme.read_text()
+    assert "CLASS A" in text and "STALE AB" not in text
+    ab = text.split(begin, 1)[1].split(end, 1)[0]
+    assert "| gain | at least 66 dB |" in ab and "| schematic |" in ab
+    with pytest.raises(ValueError):
+        markers("two words")
