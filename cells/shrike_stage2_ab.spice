@@ -48,7 +48,7 @@ XMBN2 VBN VBN VBM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.
 XMBN1 VBM VBM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=4
 
 * VBP stack: Vsg of an M7 copy and of an MABp copy, I_B/8 into MNV
-* At I_B/8 both Vsg's are low, so VBP keeps 0.33 V at ss_cold and 1.62 V (0.23 V over MNV's
+* At I_B/8 both Vsg's are low, so VBP keeps 0.33 V at ss_cold and 1.62 V (0.25 V over MNV's
 * Vds,sat); at I_B/2, with MABp at W 36, it kept 0.09 V over.
 * MBP1 = M7/90, so that this loop aims at 90 x I_B/8
 XMBP1 VBQ VBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
@@ -59,7 +59,7 @@ XMNV VBP NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=
 
 * miller capacitor and nulling device, as in class A
 * Cc 1.9 pF at 2 fF/um2, bottom plate on OUT. With 2 kohm as well the stage's gain falls to
-* about 10 and C_X / A2 adds to Cc, so UGB is least there: 11.8 MHz at ss_cold. PM with 2 pF
+* about 10 and C_X / A2 adds to Cc, so UGB is least there: 11.7 MHz at ss_cold. PM with 2 pF
 * alone 62.3 deg at ss_hot, the least.
 XCC Y OUT sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * Mz in triode, gate from the replica, body on its source X in an isolated p-well.

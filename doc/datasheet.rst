@@ -336,6 +336,101 @@ Over the grid, UGB runs from 10.71 MHz (fs_high_1v62_hot) to 21.27 MHz, phase ma
 from 89.9 to 153.5 ns. The command writes the table of every point and figure to
 build/grid/grid.md.
 
+shrike_amp_ab: the class-AB variant
+-----------------------------------
+
+``shrike_amp_ab`` (cells/shrike_amp_ab.spice) has shrike_amp's pins and uses the same reference,
+input pair and replica; its second stage, shrike_stage2_ab, is class AB, for loads of 2 kohm and
+more to a mid-supply rail. It is not drawn: every figure in this section is of the variant's
+core on its schematic, with estimated wire loads, and of the reference and divider as drawn and
+extracted, from ``signoff run signoff/shrike_ab.toml`` (SIGNOFF PASS) and ``signoff run
+signoff/shrike_ab_cross.toml`` on commit 4496ea3, and ``make ab-load`` on the same commit.
+
+M6 (nfet_01v8_lvt, 330/1) sinks and M7 (pfet_01v8_lvt, 288/1) sources; their gates are X, the
+pair's output, and P. Between them a floating control, MABn and MABp in parallel with I_B
+through them from M10 into P and out of X through M11, holds Vgs6 + Vsg7 near its quiescent
+sum, so that one side turns down as the other drives. Two translinear loops set the quiescent
+current I_q from I_B whatever VDD is: VBN is the Vgs of an M6 copy and of an MABn copy,
+VBP is VDD less the Vsg of an M7 copy and of an MABp copy. MABp and MBP2 each sit in an n-well
+on their own source. Cc (1.9 pF) and the triode Mz run from OUT to X as in class A, Mz's gate
+from the replica. With EN low M7's source is cut by a standard-Vt switch, P, VBN, the NMOS
+bias line and OUT go to VSS and VBP to VDD.
+
+=======================  =========  ===============  ============================================
+device                   W/L (um)   at tt            role
+=======================  =========  ===============  ============================================
+M6                       330/1      147 uA, 3.0 mS   sinks; gate X
+M7                       288/1      147 uA, 1.7 mS   sources; gate P, source through M7S
+MABn, MABp               4/1,       7.2, 2.7 uA      floating control between P and X
+                         108/0.75
+M10, M11                 40/2,      I_B              I_AB into P and out of X
+                         40/8
+MBN1, MBN2               15/1, 8/1  I_B              VBN: the NMOS loop aims at 22 x I_B
+MBP1, MBP2               3.2/1,     I_B/8            VBP: the PMOS loop aims at 11.25 x I_B
+                         27/0.75
+Cc, Mz                   31 x 31,   R_Z (gm6+gm7)    compensation, Mz's gate from the replica
+                         41.25/1    6.0
+M7S                      200/0.3    switch           cuts M7's source with EN low
+=======================  =========  ===============  ============================================
+
+The variant's rows at the five corners (2 pF unless a load is named):
+
+==========================================  =======  =======  =======  =======  =======  =============
+parameter                                   tt       ss_cold  ss_hot   ff_cold  ff_hot   limit
+==========================================  =======  =======  =======  =======  =======  =============
+open-loop DC gain (dB)                      74.84    76.62    73.62    75.23    72.44    >= 66
+unity-gain bandwidth (MHz)                  19.01    15.26    23.14    25.29    14.85    >= 10
+phase margin, follower (deg)                69.50    68.97    62.33    65.94    78.50    >= 55
+slew rate, rising (V/us)                    18.03    10.88    28.89    21.18    15.25    >= 5
+slew rate, falling (V/us)                   15.67    9.92     24.25    18.48    13.23    >= 5
+input offset sigma, 100 samples (mV)        1.69     1.70     1.69     1.67     1.69     <= 3
+gain-2 settling, 0.15 to 0.40 V (ns)        76.5     105.9    113.9    81.9     89.8     <= 500
+supply current, gain 2 (uA)                 267.4                                        <= 280
+reference current after start-up (uA)       10.00    6.51     15.27    10.19    10.16    >= 1
+UGB, 2 kohm with 2 pF (MHz)                 15.77    11.71    18.53    22.40    12.96    >= 10
+phase margin, 2 kohm with 2 pF (deg)        86.6     89.8     76.4     86.2     94.6     >= 55
+THD, gain 2, 0.6 V pp, 10 kHz, 2 kohm (dB)  -66.18   -60.65   -68.75   -70.38   -65.23   <= -60
+open-loop DC gain, 10 kohm (dB)             64.77    63.59    64.46    66.22    62.67    >= 60
+output low end, gain -2, 10 kohm (V)        0.068    0.079    0.083    0.060    0.085    <= 0.25
+VDD less output high end, same (V)          0.009    0.010    0.013    0.007    0.009    <= 0.25
+output current sourced, OUT VDD-0.3 V (mA)  3.84     3.07     2.59     5.49     4.13     >= 0.5
+output current sunk, OUT 0.3 V (mA)         13.84    21.48    8.02     21.80    7.50     >= 0.5
+quiescent current of M6 and M7 (uA)         147.2    80.0     206.2    164.1    184.8    0.5 to 2 x tt
+supply current, EN low (uA)                 0.0004   0.0003   0.0057   0.0003   0.0066   <= 1
+OUT, EN low (mV)                            0.0002   0.0002   0.0032   0.0001   0.0021   <= 50
+VBP (V)                                     0.871    0.327    0.791    0.968    1.542    >= 0.2
+VBP less MNV's Vds,sat (V)                  0.750    0.249    0.599    0.873    1.380    >= 0.1
+P - X (V)                                   0.713    0.338    0.577    0.836    1.174    >= 0.2
+==========================================  =======  =======  =======  =======  =======  =============
+
+The THD rerun at half the step and a tenth of reltol moves the harmonics by -144 dB at worst
+against the fundamental (ss_cold), 84 dB under the limit. The quiescent current at ss_cold and
+ss_hot is 0.543 and 1.40 of its tt value. The output range is that of the inverting gain -2
+with INP at 0.45 V: OUT within 1 % of its line. The drive rows hold OUT at 0.3 V from a rail
+with the inputs overdriven by 100 mV. The EN-low rows are the larger of two followers at INP
+0.2 V and 0.6 V. A planted slip in the floating control (MABn's gate on the midpoint of the VBN
+stack) drops the phase margin to 36 deg at ss_cold and is caught by the row pm.
+
+At the thirteen crossings of shrike_cross.toml (shrike_ab_cross.toml) the heavy-load UGB is
+11.02 MHz at worst and its PM 76.9 deg, the 10 kohm gain 60.89 dB, VBP 0.217 V (0.138 V over
+MNV's Vds,sat), P - X 0.298 V, drive 2.50 mA sourced and 5.05 mA sunk, and EN low 0.0065 uA
+and 0.0033 mV. With 2 pF the follower's UGB is 13.84 MHz at worst and its PM 57.58 deg over
+twelve of the crossings (the loop bench's own output in that run); at the thirteenth, fs,
+125 C, 1.62 V with res and cap low, the bench prints no figure (see Known limits).
+
+Into resistive loads, beside the class-A macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same THD deck at gain 2 (0.6 V pp at 10 kHz at OUT, INP 0.425 V +- 0.15 V through 2 kohm)
+on both macros, each load to mid-supply in parallel with 2 pF, and the same drive deck; the
+class-A core as drawn and extracted, the variant's on its schematic (``make ab-load``,
+doc/ab_compare.toml). The class-A macro's output clips where the load asks for more than M7's
+quiescent current, which its smaller fundamental shows.
+
+.. include:: ab_load.rst
+
+.. image:: thd_load.png
+
 Known limits
 ------------
 
@@ -353,3 +448,10 @@ Known limits
 - Density rules are not run: the macro is not a finished tile, and the chip's fill covers it.
 - The route between the macro and the divider (FB to INN and OUT to R1) is the user's and lies in
   neither extraction; the benches carry it as 32 fF on FB and 20 fF on OUT.
+- shrike_amp_ab is not drawn; its figures are of its schematic core with estimated wire loads.
+  The input pair's inner nets D1 and TAIL carry none there.
+- shrike_amp_ab at fs, 125 C, 1.62 V with res and cap low: at gain 2 with INP 0.15 V the
+  output sits 21.8 mV under 0.3 V, the reused input pair being out of saturation, and the
+  loop bench gives no figure there (signoff/pending; design failures, section 27).
+- shrike_amp_ab draws 267.4 uA at tt, within the 280 uA row but above the aim of 200 uA, and
+  its THD at ss_cold is 0.65 dB inside the -60 dB row.

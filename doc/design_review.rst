@@ -484,3 +484,75 @@ Review of revision 2: the whole macro drawn
        cell and the macro, in CI.
      - The CI run: shrike_amp.toml SIGNOFF PASS (drc, lvs, pex, lef, macro_settling
        148.9 ns at worst); make antenna: 0 violations on each of the four cells.
+
+Review of revision 2: the class-AB variant
+------------------------------------------
+
+shrike_amp_ab on its schematic, with the drawn reference and divider. The runs named here are
+``signoff run signoff/shrike_ab.toml`` and ``signoff run signoff/shrike_ab_cross.toml`` on
+commit 4496ea3 (SIGNOFF PASS and SIGNOFF OPEN), and ``make ab-load`` on the same commit. The
+failing cases' figures come from ``signoff sim`` runs of the same benches on trial copies of
+the cell, each with the one change that the case names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - V2
+     - Into a resistive load the second stage's gain is (gm6 + gm7) R_L: with 2 kohm the loop
+       gain at 10 kHz is too low for -60 dB of THD, the open-loop gain with 10 kohm falls under
+       60 dB, and M6's gate capacitance over the small A2 lowers UGB at ss_cold.
+     - high
+     - The output pair at 147 uA (M6 W 330, M7 W 288), I_AB = I_B so that M10 and M11 load X
+       little, the NMOS translinear loop leading; Cc 1.9 pF and Mz W 41.25 set from the heavy
+       load's UGB at ss_cold and the 2 pF phase margin at ss_hot. A longer-L mirror copy was
+       tried and not kept: 1 dB of gain for 8 to 10 deg of PM (design failures, sections 25
+       and 26).
+     - Rows of shrike_ab.toml: thd -60.65 dB at ss_cold (rerun error -144 dB), gain_10k
+       62.67 dB at ff_hot, ugb_heavy 11.72 MHz at ss_cold, pm_heavy 76.4 deg, pm with 2 pF
+       62.3 deg at ss_hot (ff_cold 65.9), out_low 0.085 V and out_top_gap 0.013 V; the
+       heavy-load loop bench prints A2, 18.3 dB at ss_cold (20.3 dB at tt).
+   * - V3
+     - EN low as planned, P and VBP pulled to VDD, still lets the lvt M7 and MABp leak at Vsg 0:
+       3.1 uA from the supply at ff_hot (the disable bench on a copy with P pulled up and no
+       M7S), over the 1 uA row.
+     - high
+     - M7S, a standard-Vt switch, in series with M7's source; P pulled to VSS, so that MABp
+       has no Vsd; VBP up, VBN, the NMOS line and OUT down (design failures, section 28).
+     - Rows idd_off (0.0066 uA at ff_hot) and out_off (0.0032 mV) with INP at 0.2 and 0.6 V
+       at the five corners, and at the thirteen crossings (x_idd_off, x_out_off).
+   * - V4
+     - VBP is VDD less two lvt Vsg's; with the wells on VDD, or with the VBP stack at I_B/2,
+       MNV under VBP leaves saturation at the slow-PMOS cold corners and I_q drops.
+     - high
+     - MABp and MBP2 each in an n-well on its own source; the stack at I_B/8; MABp W 108 at
+       L 0.75 (design failures, section 24).
+     - Rows vbp (0.327 V at ss_cold), vbp_margin (0.249 V) and p_x (0.338 V); at the
+       crossings x_vbp, x_vbp_margin and x_p_x, met at all thirteen; the I_q goals:
+       0.543 and 1.40 of the tt value (147.2 uA).
+   * - B1
+     - The quiescent current's spread over the corners stood at the bound: with the two
+       translinear loops aimed at the same current, I_q at ss_cold was 0.50 of tt.
+     - medium
+     - The NMOS loop aims at 220 uA and the PMOS loop at 112.5; I_q settles at 147 uA at tt
+       (design failures, section 29).
+     - Goals iq_low_ratio 0.543 and iq_high_ratio 1.40 in the run of shrike_ab.toml.
+   * - B2
+     - A slip in the floating control (MABn's gate on the midpoint of the VBN stack) must be
+       caught by a short bench.
+     - medium
+     - Planted fault ab_mabn_gate, a patch to a copy of shrike_stage2_ab.
+     - Faults check of shrike_ab.toml: caught by the row pm (the loop bench).
+   * - B3
+     - At fs, 125 C, 1.62 V with res and cap low the variant's gain-2 loop at INP 0.15 V leaves
+       OUT 21.8 mV low, and the loop bench prints nothing there.
+     - low
+     - None: the reused input pair leaves saturation at that input, as in class A, whose rows
+       there are out of reach (design failures, sections 8 and 27).
+     - shrike_ab_cross.toml: rows x_ugb and x_pm give no figure at that crossing and stand in
+       signoff/pending; the other ten rows are met at all thirteen crossings.

@@ -324,3 +324,98 @@ Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the
   MSU and MSE.
 - Cause: gate bars of two nets 0.27 um apart, closer than their npc allows.
 - Fix: MSU on a diffusion of its own, apart from MSE.
+
+## 23. The first class-AB stage lost its phase margin into 2 kohm
+
+- Seen: the first cut of shrike_stage2_ab (M6 82.5/1, I_q near 75 uA, Mz as class A's) in
+  the follower with 2 kohm to mid-supply: the loop gain flattened above 10 MHz and the phase
+  margin fell at ss_cold (`signoff sim` of the heavy-load loop bench on the schematic).
+- Cause: sinking the load's current raises X, and with it Mz's source: R_Z rises, the
+  compensation zero falls to about 15 MHz, and above it the loop gain levels at about
+  gm1 R_Z instead of falling.
+- Fix at the time: a wider Mz. The later, wider M6 (section 25) keeps X low under load, and Mz
+  went back to W 41.25 for the phase margin with 2 pF alone (62.3 deg at ss_hot; the row
+  pm_heavy is 76.4 deg at worst, the run of shrike_ab.toml on commit 4496ea3).
+
+## 24. DC gain against VBP's headroom on M7's L
+
+- Seen: with M7 and its copy MBP1 at L 0.75 the DC gain with 2 pF was 65.5 dB at ff_hot,
+  under 66; at L 1 it was 68.0 dB but VBP stood only 0.087 V over MNV's Vds,sat at ss_cold,
+  under the 0.1 V of the row vbp_margin (`signoff sim` of ac and headroom, five corners).
+- Cause: VBP is VDD less two lvt Vsg's (MBP1 at M7's density and MBP2 at MABp's); a longer
+  M7 raises its Vsg, and MBP1's with it, by about 60 mV at ss_cold.
+- Attempts: MABp at L 0.5 gave the headroom back (+57 mV) but its DIBL moved I_q to 161 uA
+  at tt and the ratio ss_cold/tt to 0.46, under the goal's 0.5; M7 at L 0.75 with the rest
+  unchanged gave +15 mV only.
+- Fix: M7 at L 1 for the gain (72.4 dB at ff_hot), MABp four times MBP2 at W 108, L 0.75, and
+  the VBP stack at I_B/8: VBP 0.327 V and 0.249 V over MNV's Vds,sat at ss_cold, 0.217 V at
+  sf, -40 C, 1.62 V with res and cap high (rows vbp, vbp_margin, x_vbp; the runs of
+  shrike_ab.toml and shrike_ab_cross.toml on commit 4496ea3).
+
+## 25. THD into 2 kohm: -51 dB at ss_cold and -49 dB at ff_hot
+
+- Seen: the THD bench at gain 2, 0.6 V pp at 10 kHz, 2 kohm with 2 pF, on the first sized
+  stage (I_q 75 uA, M6 82.5/1, M7 72/0.75, I_AB 4 x I_B): -59.9 dB at tt, -51.3 at ss_cold,
+  -54.8 at ss_hot, -67.7 at ff_cold, -52.7 at ff_hot (`signoff sim` of thd, five corners).
+- Attempts that did not move it (ss_cold, ff_hot):
+  1. Both translinear loops aimed at 100 uA: -53.5, -49.6 dB.
+  2. M7 widened to 200 um so that gm7 comes nearer gm6: -53.4, -49.2 dB.
+  3. I_AB halved for the first stage's gain (1.5 dB more into 10 kohm): -54.2, -49.1 dB.
+- Cause, from the harmonics of V(X), V(P) and INP - FB in one run at each corner: at ff_hot
+  the error's second harmonic was five times V(X)'s over A1, so it arose in the first stage:
+  at the sine's low peak INP is low and M6, sinking the load, lifts X, the pair's drain, and
+  M2 came within 0.1 V of leaving saturation. At ss_cold the output stage itself (I_q only half
+  its tt value against 150 uA of peak load current) gave V(X) a second harmonic of 30 % and
+  the error followed V(X) over A1.
+- Fix: M6 four times wider (W 330, Vgs6 lower, X lower), I_AB = I_B, I_q 147 uA at tt with
+  the NMOS loop leading (section 29), M7 W 288: THD -66.2 dB at tt and -60.65 at ss_cold, the
+  worst (row thd; rerun error -144 dB; the run of shrike_ab.toml on commit 4496ea3). The
+  margin at ss_cold is 0.65 dB.
+
+## 26. Open-loop gain into 10 kohm under 60 dB
+
+- Seen: 53.3 to 56.9 dB over the five corners (`signoff sim` of ac_10k on the same first
+  stage as section 25).
+- Cause: A2 is (gm6 + gm7) / (gds6 + gds7 + 1/R_L), about 27 dB with 10 kohm, and A1 was
+  3.6 dB under class A's because M10 and M11 at 4 x I_B added 1.2 uS to X's 4.5 uS.
+- Attempts: I_q 65 uA with M11 80/2: 52.1 to 55.7 dB. M11 at L 4 and 8 with I_q 97 uA: 55.6
+  to 59.2 dB. A first-stage copy with the mirror at L 3.5: 0.3 dB more and 4 deg less PM; at
+  L 5, 1 dB more and 8 to 10 deg less PM at the crossings, not kept.
+- Fix: I_AB = I_B (M10 and M11 at I_B), M6 W 330, I_q 147 uA: 62.67 dB at ff_hot, the worst
+  (row gain_10k, the run of shrike_ab.toml on commit 4496ea3), and 60.9 dB at worst over the
+  thirteen crossings (x_gain_10k, at fs, 125 C, 1.62 V with res and cap low).
+
+## 27. The class-AB gain-2 loop at INP 0.15 V at fs, 125 C, 1.62 V
+
+- Seen: at that crossing (res and cap low) the loop bench's gain-2 amplifier at INP 0.15 V
+  holds OUT at 0.278 V, 21.8 mV under 0.3 V, past the bench's 20 mV bound for a live
+  amplifier, so the bench prints no loop figure (rows x_ugb and x_pm of shrike_ab_cross.toml,
+  the run on commit 4496ea3). The class-A macro there errs by 0.074 %.
+- Cause: the reused input pair is out of saturation at that input (M1 and M2 Vsd 0.16 and
+  0.19 V at TAIL 0.69 V, an operating point of that amplifier alone at that crossing), as in
+  class A (section 8); the variant's X, Vgs6 at I_q 226 uA,
+  sits at 0.50 V there.
+- Not mended: the variant keeps the class-A pair, whose rows at this crossing are out of
+  reach. x_ugb and x_pm stand in signoff/pending.
+
+## 28. EN low as planned still drew 3.1 uA
+
+- Seen: with P and VBP pulled to VDD on EN low (design review V3), the disable bench gave
+  3.1 uA from the supply at ff_hot, against the row's 1 uA; with M7S added and P still pulled
+  up, 1.35 uA (`signoff sim` of disable on those two copies of the final cell).
+- Cause: the lvt M7 (W 288) and MABp (W 108) leak at Vsg 0 at 125 C: M7 into OUT's pull-down,
+  MABp from P into X's.
+- Fix: M7S, a standard-Vt PMOS in series with M7's source, and P pulled to VSS, so that MABp
+  has no Vsd: 0.0066 uA at ff_hot (row idd_off, the run of shrike_ab.toml on commit 4496ea3).
+
+## 29. The quiescent current's spread at the bound
+
+- Seen: with both translinear loops aimed at the same I_q (M6/MBN1 and M7/MBP1 giving 148.5 uA
+  with MABn and MABp at their copies' densities), I_q at ss_cold was 0.501 of its tt value,
+  against the goal's 0.5 (`signoff sim` of headroom at the five corners).
+- Cause: I_B itself falls to 0.65 of its tt value at ss_cold; the rest is the loops' own
+  spread, which follows how I_AB splits between MABn and MABp.
+- Attempts: the loops aimed at 130 uA (NMOS) and 170 uA (PMOS): 0.487; at 170 and 127: 0.518.
+- Fix: the NMOS loop aims at 220 uA and the PMOS loop at 112.5 uA, and I_q settles at 147 uA:
+  0.543 and 1.40 of the tt value at ss_cold and ss_hot (goals iq_low_ratio and
+  iq_high_ratio, the run of shrike_ab.toml on commit 4496ea3).
