@@ -17,6 +17,7 @@ from pathlib import Path
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+from doc.plots import signoff_sim
 from shrike.sim import parse_items
 
 CONFIG = "doc/ab_compare.toml"
@@ -71,17 +72,9 @@ def run(name: str, benches: list[str], corners: list[str], loads: list[str] | No
            "--out", str(RUNS / name)]
     if loads:
         cmd += ["--at", "rl=" + ",".join(loads)]
-    print("doc.ab_load: " + " ".join(cmd), file=sys.stderr, flush=True)
-    try:
-        proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as exc:
-        raise LoadError(f"cannot run signoff: {exc}") from None
-    LOGS.mkdir(parents=True, exist_ok=True)
-    (LOGS / f"{name}.log").write_text(proc.stdout)
-    if proc.returncode not in (0, 1):
-        raise LoadError(f"{' '.join(cmd)} exited {proc.returncode}; see {LOGS / name}.log")
+    out = signoff_sim(cmd, LOGS / f"{name}.log", "doc.ab_load", LoadError)
     wanted = {(b, c, rl) for b in benches for c in corners for rl in (loads or [None])}
-    return read_lines(proc.stdout.splitlines(), wanted)
+    return read_lines(out.splitlines(), wanted)
 
 
 def commit() -> str:

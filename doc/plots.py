@@ -37,22 +37,29 @@ class PlotError(Exception):
 
 # signoff runs
 
+def signoff_sim(cmd: list[str], log: Path, prog: str, error: type[Exception]) -> str:
+    """Runs signoff sim, keeps its output in log and returns it; a run that could not start or
+    that signoff ended with an error (exit other than 0 or 1) raises error."""
+    print(f"{prog}: " + " ".join(cmd), file=sys.stderr, flush=True)
+    try:
+        proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as exc:
+        raise error(f"cannot run signoff: {exc}") from None
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(proc.stdout)
+    if proc.returncode not in (0, 1):
+        raise error(f"{' '.join(cmd)} exited {proc.returncode}; see {log}")
+    return proc.stdout
+
+
 def run(name: str, benches: list[str], corners: list[str], schematic: bool = False,
         jobs: int = 2) -> dict:
     cmd = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", str(jobs),
            "--out", str(RUNS / name)]
     if schematic:
         cmd.append("--schematic")
-    print("doc.plots: " + " ".join(cmd), file=sys.stderr, flush=True)
-    try:
-        proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as exc:
-        raise PlotError(f"cannot run signoff: {exc}") from None
-    LOGS.mkdir(parents=True, exist_ok=True)
-    (LOGS / f"{name}.log").write_text(proc.stdout)
-    figures = read_figures(proc.stdout.splitlines(), benches, corners)
-    if proc.returncode not in (0, 1):
-        raise PlotError(f"{' '.join(cmd)} exited {proc.returncode}; see {LOGS / name}.log")
+    out = signoff_sim(cmd, LOGS / f"{name}.log", "doc.plots", PlotError)
+    figures = read_figures(out.splitlines(), benches, corners)
     view = core_view(RUNS / name, CORE)
     if view != ("schematic" if schematic else "extracted"):
         raise PlotError(f"run {name} simulated the core {view}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shrike.extract import ExtractError, read_wrdata
+from shrike.extract import ExtractError, finite, read_wrdata
 
 __all__ = ["read_trace", "harmonics", "thd_db", "main"]
 
@@ -171,10 +171,7 @@ def _parser() -> argparse.ArgumentParser:
 def main(argv: list[str] | None = None) -> int:
     args = _parser().parse_args(argv)
     try:
-        figures = _figures(args)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise ExtractError(f"{name} is not finite ({value!r})")
+        figures = finite(_figures(args))
     except ExtractError as exc:
         print(f"shrike.distortion: {exc}", file=sys.stderr)
         return 1

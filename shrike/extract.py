@@ -406,6 +406,14 @@ def _parser() -> argparse.ArgumentParser:
     return ap
 
 
+def finite(figures: list[tuple[str, float]]) -> list[tuple[str, float]]:
+    """The figures, each checked to be a finite number."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise ExtractError(f"{name} is not finite ({value!r})")
+    return figures
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = _parser()
     args = ap.parse_args(argv)
@@ -414,10 +422,7 @@ def main(argv: list[str] | None = None) -> int:
         if not _NAME.match(name) or (label == "--name" and not name):
             ap.error(f"{label} {name!r}: letters, digits and underscores only")
     try:
-        figures = _cmd_loop(args) if args.cmd == "loop" else _cmd_settle(args)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise ExtractError(f"{name} is not finite ({value!r})")
+        figures = finite(_cmd_loop(args) if args.cmd == "loop" else _cmd_settle(args))
     except ExtractError as exc:
         print(f"shrike.extract {args.cmd}: {exc}", file=sys.stderr)
         return 1

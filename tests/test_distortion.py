@@ -9,6 +9,7 @@ import pytest
 from conftest import ROOT
 from shrike.distortion import harmonics, main, read_trace, thd_db
 from shrike.extract import ExtractError
+from test_extract import figures
 
 F0 = 10e3
 PERIOD = 1.0 / F0
@@ -45,13 +46,6 @@ def wrdata_text(t, v):
     return "".join(f"{a: .10e} {b: .10e} \n" for a, b in zip(t, v))
 
 
-def figures(text):
-    out = {}
-    for line in text.splitlines():
-        name, eq, value = line.partition(" = ")
-        assert eq, f"unparsed figure line {line!r}"
-        out[name] = float(value)
-    return out
 
 
 def expected_thd(*amplitudes):
