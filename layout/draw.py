@@ -454,3 +454,23 @@ def picture(layout, path, source):
     chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
     with open(path, "wb") as image:
         image.write(data[:33] + chunk + data[33:])
+
+
+def write(layout, path):
+    """Writes the layout to path, making its folder, and returns it."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    layout.write(path)
+    return layout
+
+
+def main(build, description, source):
+    """A drawing script's command line: build(GDS) draws the cell, --png also pictures it."""
+    import argparse
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    parser.add_argument("--png", help="also write a picture of the layout")
+    args = parser.parse_args()
+    layout = build(args.gds)
+    if args.png:
+        picture(layout, args.png, source)

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import sys
 
 import klayout.db as db
 
-from draw import LABELS, LAYERS, SPINE, picture
+import draw
+from draw import LABELS, LAYERS, SPINE
 
 LEAVES = ("shrike_core", "shrike_bias")
 JOINED = ["VSS", "VDD", "EN", "ENB", "IB"]
@@ -114,18 +114,11 @@ def build(path):
     for cell in list(layout.top_cells()):
         if cell.cell_index() != top.cell_index():
             sys.exit(f"a stray top cell {cell.name}")
-    layout.write(path)
-    return layout
+    return draw.write(layout, path)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="assemble shrike_amp from its drawn leaves")
-    parser.add_argument("gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    layout = build(args.gds)
-    if args.png:
-        picture(layout, args.png, "layout/shrike_amp.py")
+    draw.main(build, "assemble shrike_amp from its drawn leaves", "layout/shrike_amp.py")
 
 
 if __name__ == "__main__":

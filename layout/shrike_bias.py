@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-import argparse
-import os
 import sys
 
-from draw import (HEAD, RES_SPACE, TAP, Box, Canvas, Device, ResistorRow, Row, link, nm, picture, spine,
+import draw
+from draw import (HEAD, RES_SPACE, TAP, Box, Canvas, Device, ResistorRow, Row, link, nm, spine,
                   tap_strip)
 
 # device table, as in cells/shrike_bias.spice
@@ -163,19 +162,11 @@ def build(path):
     spine(canvas, "RS", x["RS"])
     spine(canvas, "RS", x["RS2"])
 
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    canvas.layout.write(path)
-    return canvas.layout
+    return draw.write(canvas.layout, path)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw shrike_bias")
-    parser.add_argument("gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    layout = build(args.gds)
-    if args.png:
-        picture(layout, args.png, "layout/shrike_bias.py")
+    draw.main(build, "draw shrike_bias", "layout/shrike_bias.py")
 
 
 if __name__ == "__main__":

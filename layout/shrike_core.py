@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-import argparse
-import os
 import sys
 
+import draw
 from draw import (BAR, BAR_GAP, RING, Canvas, Device, Row, capacitor, isolated_wells, link, nm,
-                  picture, spine, tap_strip)
+                  spine, tap_strip)
 
 # device table, as in cells/shrike_pair.spice, shrike_stage2.spice and shrike_replica.spice
 # W and L in um; W is the total over the fingers
@@ -201,19 +200,11 @@ def build(path):
     for net, x in rx.items():
         spine(canvas, net, x, label=net if net in ("OUT", "ENB") else None)
 
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    canvas.layout.write(path)
-    return canvas.layout
+    return draw.write(canvas.layout, path)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw shrike_core")
-    parser.add_argument("gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    layout = build(args.gds)
-    if args.png:
-        picture(layout, args.png, "layout/shrike_core.py")
+    draw.main(build, "draw shrike_core", "layout/shrike_core.py")
 
 
 if __name__ == "__main__":

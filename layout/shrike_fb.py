@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-import argparse
-import os
-
-from draw import Box, Canvas, ResistorRow, picture, tap_strip
+import draw
+from draw import Box, Canvas, ResistorRow, tap_strip
 
 # segments left to right, as in cells/shrike_fb.spice: R1 outside, R2 inside, so the ratio holds
 # under a linear gradient
@@ -64,19 +62,11 @@ def build(path):
         canvas.label("met1", stub.xc, port_y - 300, net)
 
     canvas.to_origin()
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    canvas.layout.write(path)
-    return canvas.layout
+    return draw.write(canvas.layout, path)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw shrike_fb")
-    parser.add_argument("gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    layout = build(args.gds)
-    if args.png:
-        picture(layout, args.png, "layout/shrike_fb.py")
+    draw.main(build, "draw shrike_fb", "layout/shrike_fb.py")
 
 
 if __name__ == "__main__":
