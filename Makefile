@@ -2,6 +2,8 @@
 CORNER ?= tt
 VDD ?=
 TEMP ?=
+# VARIANT: a or empty for class A, ab for the class-AB variant (make sim and make baseline)
+VARIANT ?=
 GAIN ?= 2
 VSTEP ?= 0.25
 SIM_BENCHES = ac loop slew step
@@ -19,7 +21,7 @@ $(VENV)/.ready: requirements.txt
 	touch $@
 
 sim: $(VENV)/.ready gds
-	python3 -m shrike.sim --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(SIM_BENCHES)
+	python3 -m shrike.sim --variant '$(VARIANT)' --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(SIM_BENCHES)
 
 pytest: $(VENV)/.ready
 	python3 -m pytest -q tests

@@ -10,9 +10,9 @@ from pathlib import Path
 
 from shrike.corners import DEFAULT_LIMITS, resolve_cli
 from shrike.results import core_view, read_values, spec_rows
+from shrike.variants import DEFAULT, VARIANTS, variant_cli
 
-DEFAULT_CONFIG = "signoff/shrike.toml"
-DEFAULT_OUT = "build/sim/shrike_sim.toml"
+DEFAULT_CONFIG = VARIANTS[DEFAULT].config
 SIM_CORNER = "sim"
 
 _LAST = re.compile(
@@ -175,25 +175,33 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", required=True, help="limits corner or bare process")
     ap.add_argument("--vdd", help="supply, V (overrides the corner's)")
     ap.add_argument("--temp", help="temperature, C (overrides the corner's)")
-    ap.add_argument("--config", default=DEFAULT_CONFIG, help="the project's configuration")
+    ap.add_argument("--variant", default="", help="a or ab; empty is class A")
+    ap.add_argument("--config", help="the configuration, in place of the variant's")
     ap.add_argument("--limits", default=DEFAULT_LIMITS, help="the limits file with the corners")
-    ap.add_argument("--core", default="shrike_core", help="the cell whose netlist sets the tag")
-    ap.add_argument("--out", default=DEFAULT_OUT, help="the configuration written")
+    ap.add_argument("--core", help="the cell whose netlist sets the tag, in place of the variant's")
+    ap.add_argument("--out", help="the configuration written (build/sim/NAME_sim.toml)")
     ap.add_argument("--schematic", action="store_true", help="passed on to signoff sim")
     ap.add_argument("benches", nargs="+", metavar="BENCH")
     args = ap.parse_args(argv)
     root = Path.cwd()
 
+    variant, status = variant_cli("shrike.sim", args.variant)
+    if variant is None:
+        return status
+    config = args.config or variant.config
+    core = args.core or variant.core
+    generated = args.out or f"build/sim/{Path(config).stem}_sim.toml"
+
     corner, status = resolve_cli("shrike.sim", args.corner, args.vdd, args.temp, args.limits)
     if corner is None:
         return status
-    if not (root / args.config).is_file():
-        print(f"shrike.sim: no configuration {args.config} under {root}", file=sys.stderr)
+    if not (root / config).is_file():
+        print(f"shrike.sim: no configuration {config} under {root}", file=sys.stderr)
         return 1
     try:
-        specs = spec_rows(args.config, root)
+        specs = spec_rows(config, root)
     except (OSError, ValueError) as exc:
-        print(f"shrike.sim: cannot read {args.config}: {exc}", file=sys.stderr)
+        print(f"shrike.sim: cannot read {config}: {exc}", file=sys.stderr)
         return 1
 
     note = f"CORNER={args.corner}"
@@ -201,11 +209,13 @@ def main(argv: list[str] | None = None) -> int:
         note += f" VDD={args.vdd}"
     if args.temp not in (None, ""):
         note += f" TEMP={args.temp}"
-    out = root / args.out
+    if variant.name != DEFAULT:
+        note += f" VARIANT={variant.name}"
+    out = root / generated
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(corner_toml(args.config, corner, note))
+    out.write_text(corner_toml(config, corner, note))
 
-    cmd = ["signoff", "sim", args.out, *args.benches, "--corner", SIM_CORNER, "-j", "2"]
+    cmd = ["signoff", "sim", generated, *args.benches, "--corner", SIM_CORNER, "-j", "2"]
     if args.schematic:
         cmd.append("--schematic")
     print(f"shrike.sim: {corner['name']}: {corner['process']}, {corner['vdd']:g} V, "
@@ -229,7 +239,7 @@ def main(argv: list[str] | None = None) -> int:
         sys.stderr.flush()
     rc = proc.wait()
 
-    figures, problems = collect(lines, args.benches, specs, args.core, root)
+    figures, problems = collect(lines, args.benches, specs, core, root)
     for line in figures:
         print(line)
     for p in problems:

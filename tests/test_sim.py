@@ -1,9 +1,11 @@
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
+from shrike import sim
 from shrike.sim import collect, core_tag
 
 SPECS = [
@@ -100,3 +102,95 @@ def test_bad_argument_exits_2(args):
                          capture_output=True, text=True, check=False)
     assert run.returncode == 2
     assert run.stdout == ""
+
+
+# variants
+
+def configs(root):
+    (root / "signoff").mkdir()
+    limits = (ROOT / "signoff" / "shrike.limits.toml").read_text()
+    (root / "signoff" / "shrike.limits.toml").write_text(limits)
+    rows = ('[[spec]]\nname = "dc_gain"\nfigure = "ac.gain_db"\nmin = 66\nunit = "dB"\n\n'
+            '[[spec]]\nname = "pm"\nfigure = "loop.pm_deg"\nmin = 55\nunit = "deg"\n')
+    for name in ("shrike", "shrike_ab"):
+        (root / "signoff" / f"{name}.toml").write_text(rows)
+
+
+class Refused:
+    """Stands in for subprocess where nothing may run."""
+
+    def __getattr__(self, name):
+        pytest.fail(f"subprocess.{name} was called")
+
+
+def fake_signoff(calls, schematic_core):
+    """A signoff sim that leaves a run with shrike_core and shrike_core_ab, one of them on its
+    schematic and the other extracted."""
+
+    class Run:
+        def __init__(self, cmd, cwd, **kwargs):
+            calls.append(cmd)
+            run = Path(cwd) / "build" / "run"
+            (run / "spec").mkdir(parents=True, exist_ok=True)
+            (run / "netlists").mkdir(exist_ok=True)
+            (run / "spec" / "values.csv").write_text(CSV)
+            for core in ("shrike_core", "shrike_core_ab"):
+                if core == schematic_core:
+                    (run / "netlists" / f"{core}.schematic.spice").write_text("* x\n")
+                else:
+                    (run / "netlists" / f"{core}.spice").write_text(f"* {core}, extracted\n")
+            self.stdout = iter(LINES[:-1] + [
+                f"Not a sign-off. Schematic of shrike_bias, {schematic_core}; runs in "
+                f"build/run/spec\n"])
+
+        def wait(self):
+            return 0
+
+    return Run
+
+
+@pytest.mark.parametrize("variant,config,generated", [
+    ("", "signoff/shrike.toml", "build/sim/shrike_sim.toml"),
+    ("a", "signoff/shrike.toml", "build/sim/shrike_sim.toml"),
+    ("ab", "signoff/shrike_ab.toml", "build/sim/shrike_ab_sim.toml"),
+])
+@pytest.mark.parametrize("schematic_core", ["shrike_core", "shrike_core_ab"])
+def test_each_variant(tmp_path, monkeypatch, capsys, variant, config, generated,
+                      schematic_core):
+    configs(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    calls = []
+    monkeypatch.setattr(sim.subprocess, "Popen", fake_signoff(calls, schematic_core))
+    assert sim.main(["--variant", variant, "--corner", "tt", "ac", "loop"]) == 0
+    assert calls == [["signoff", "sim", generated, "ac", "loop", "--corner", "sim", "-j", "2"]]
+    assert f'include = "{config}"' in (tmp_path / generated).read_text()
+    core = "shrike_core_ab" if variant == "ab" else "shrike_core"
+    tag = "schematic" if core == schematic_core else "extracted"
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == f"ac.gain_db = 73.3256 dB  ({tag})"
+    assert all(line.endswith(f"({tag})") for line in out if line)
+
+
+@pytest.mark.parametrize("args", [
+    ["--variant", "abc", "--corner", "tt", "ac"],
+    ["--variant", "A", "--corner", "tt", "ac"],
+    ["--variant", "abc", "--corner", "ss_warm", "ac"],
+])
+def test_unknown_variant_runs_nothing(tmp_path, monkeypatch, capsys, args):
+    configs(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(sim, "subprocess", Refused())
+    assert sim.main(args) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.splitlines()) == 1
+    assert captured.err.startswith("shrike.sim: unknown variant")
+    assert not (tmp_path / "build").exists()
+
+
+def test_unknown_variant_on_the_command_line():
+    run = subprocess.run([sys.executable, "-m", "shrike.sim", "--variant", "abc", "--corner",
+                          "tt", "ac"], cwd=ROOT, capture_output=True, text=True, check=False)
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert len(run.stderr.splitlines()) == 1
