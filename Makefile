@@ -75,7 +75,7 @@ model: $(VENV)/.ready gds
 
 # phase margin of the product and of a copy with a fixed-gate nulling device
 baseline: $(VENV)/.ready gds
-	python3 -m shrike.baseline -j 2
+	python3 -m shrike.baseline -j 2 --variant '$(VARIANT)'
 
 # loop and step over 40 points of process, passives, supply and temperature
 grid: $(VENV)/.ready gds

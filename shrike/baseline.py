@@ -6,24 +6,26 @@ import math
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from shrike.corners import limits_corners
 from shrike.sim import SimError, bench_line, core_tag, parse_items, row_line
+from shrike.variants import DEFAULT, VARIANTS, Variant, variant_cli
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-BENCHES = ("ac", "loop", "slew", "step")
-CONFIG = "signoff/shrike.toml"
-MARGINS = "signoff/shrike_margins.toml"
-CORE = "shrike_core"
-GDS = "build/gds/shrike_core.gds"
-CELL = "cells/shrike_stage2.spice"
-FIXED_CELL = "cells/shrike_stage2_fixed.spice"
+CLASS_A = VARIANTS[DEFAULT]
+BENCHES = CLASS_A.benches
+CONFIG = CLASS_A.config
+MARGINS = CLASS_A.rz_config
+CORE = CLASS_A.core
+GDS = CLASS_A.core_layout
+CELL = CLASS_A.cell
+FIXED_CELL = CLASS_A.fixed_cell
 NULLING = "XMZ"
-COPY = "build/baseline"
-PM_ROW = "pm"
-RZ_FIGURE = "rzgm6_a"
-
+COPY = CLASS_A.copy
+PM_ROW = CLASS_A.pm_row
+RZ_FIGURE = CLASS_A.rz_figure
 
 
 class BaselineError(Exception):
@@ -113,7 +115,8 @@ def tracked_files(root: Path) -> list[str]:
     return files
 
 
-def make_copy(root: Path, copy: Path, files: list[str]) -> list[str]:
+def make_copy(root: Path, copy: Path, files: list[str], cell: str = CELL,
+              fixed_cell: str = FIXED_CELL) -> list[str]:
     """Fill copy (emptied first) with files from root, and the fixed-gate cell in place of the
     product's. The tracked files missing from the working tree are returned."""
     if copy.exists():
@@ -127,7 +130,7 @@ def make_copy(root: Path, copy: Path, files: list[str]) -> list[str]:
         target = copy / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(source, target, follow_symlinks=False)
-    shutil.copyfile(root / FIXED_CELL, copy / CELL)
+    shutil.copyfile(root / fixed_cell, copy / cell)
     return missing
 
 
@@ -229,7 +232,7 @@ def run_problems(lines: list[str], status: int, benches, corners=CORNERS) -> tup
 # runs
 
 def signoff_sim(root: Path, config: str, benches, out: str, jobs: int, schematic: bool,
-                label: str) -> tuple[list[str], str, int]:
+                label: str, core: str = CORE) -> tuple[list[str], str, int]:
     """Run signoff sim from root; its lines, the core's view and its exit status."""
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(CORNERS)]
     if schematic:
@@ -252,7 +255,7 @@ def signoff_sim(root: Path, config: str, benches, out: str, jobs: int, schematic
     if not text:
         raise BaselineError(f"{label}: signoff sim printed nothing (exit status {status})")
     try:
-        view = core_tag(text[-1], CORE, root)
+        view = core_tag(text[-1], core, root)
     except SimError as exc:
         raise BaselineError(f"{label}: {exc}") from None
     return lines, view, status
@@ -269,12 +272,16 @@ def checked(lines: list[str], status: int, benches, label: str) -> None:
 # report
 
 def table(pm: dict[tuple[str, str], dict[str, float]],
-          rzgm6: dict[tuple[str, str], dict[str, float]]) -> str:
-    """The printed table: phase margins by corner, spreads, R_Z gm6 ranges."""
+          rzgm6: dict[tuple[str, str], dict[str, float]], variant: Variant = CLASS_A) -> str:
+    """The printed table: phase margins by corner, spreads, R_Z ranges."""
     columns = list(pm)
     width = max(len(f"{copy}, {view}") for copy, view in columns) + 3
-    out = ["phase margin (deg), ac loop slew step benches at the limits' five corners",
-           "corner".ljust(10) + "".join(f"{copy}, {view}".ljust(width) for copy, view in columns)]
+    out = ["phase margin (deg), ac loop slew step benches at the limits' five corners"]
+    if variant.core_layout is None:
+        out.append(f"{variant.core} has no layout yet: every run is on the schematic, and there "
+                   f"is no extracted product run")
+    out.append("corner".ljust(10) + "".join(f"{copy}, {view}".ljust(width)
+                                            for copy, view in columns))
     for corner in CORNERS:
         out.append(corner.ljust(10) + "".join(f"{pm[key][corner]:.2f}".ljust(width)
                                               for key in columns))
@@ -285,7 +292,8 @@ def table(pm: dict[tuple[str, str], dict[str, float]],
         out.append(f"  {key[0]}, {key[1]}: {high - low:.2f} deg ({high:.2f} at {high_corner}, "
                    f"{low:.2f} at {low_corner})  ({key[1]})")
     out.append("")
-    out.append("R_Z gm6 in the unity-gain follower (headroom bench), least and greatest")
+    out.append(f"{variant.rz_label} in the unity-gain follower ({variant.rz_bench} bench), least "
+               f"and greatest")
     for key, values in rzgm6.items():
         low_corner, low, high_corner, high = extremes(values)
         out.append(f"  {key[0]}, {key[1]}: {low:.3g} ({low_corner}) to {high:.3g} "
@@ -302,63 +310,106 @@ def write_pm(path: Path, pm: dict[tuple[str, str], dict[str, float]]) -> None:
                 writer.writerow([copy, view, corner, f"{values[corner]:.4f}"])
 
 
+# plan
+
+def bench_names(config: str, root: Path) -> set[str]:
+    """The [[bench]] names of a configuration and of the files that it includes."""
+    names: set[str] = set()
+    seen: set[Path] = set()
+
+    def walk(path: Path) -> None:
+        path = path if path.is_absolute() else root / path
+        if path in seen:
+            return
+        seen.add(path)
+        try:
+            with path.open("rb") as fh:
+                data = tomllib.load(fh)
+        except (OSError, tomllib.TOMLDecodeError) as exc:
+            raise BaselineError(f"cannot read {path}: {exc}") from None
+        include = data.get("include", [])
+        for item in [include] if isinstance(include, str) else include:
+            walk(Path(item))
+        names.update(bench.get("name", "") for bench in data.get("bench", []))
+
+    walk(Path(config))
+    return names
+
+
+def runs(variant: Variant, root: Path, copy: Path) -> list[tuple]:
+    """The phase-margin runs as (copy, folder, configuration, benches, out, schematic): the
+    product and the fixed-gate copy on the schematic, and the product extracted once its core
+    is drawn."""
+    schematic = f"{variant.run_prefix}.schematic"
+    plan = [("product", root, variant.config, variant.benches, schematic, True)]
+    if variant.core_layout is not None:
+        plan.append(("product", root, variant.config, ("loop",),
+                     f"{variant.run_prefix}.extracted", False))
+    plan.append(("baseline", copy, variant.config, variant.benches, schematic, True))
+    return plan
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m shrike.baseline",
                                  description="phase-margin spread, product and fixed-gate copy")
     ap.add_argument("-j", "--jobs", type=int, default=2, help="cores for each signoff sim")
+    ap.add_argument("--variant", default="", help="a or ab; empty is class A")
     args = ap.parse_args(argv)
+    variant, status = variant_cli("baseline", args.variant)
+    if variant is None:
+        return status
     if args.jobs < 1:
         print("baseline: -j takes 1 or more", file=sys.stderr)
         return 2
     root = Path.cwd()
-    copy = root / COPY
+    copy = root / variant.copy
 
     try:
         known = limits_corners(root / "signoff" / "shrike.limits.toml")
         unknown = [c for c in CORNERS if c not in known]
         if unknown:
             raise BaselineError(f"corners {', '.join(unknown)} are not in the limits")
-        if not (root / GDS).is_file():
-            raise BaselineError(f"no {GDS}: run make gds first")
-        problems = compare_cells((root / CELL).read_text(), (root / FIXED_CELL).read_text())
+        if variant.core_layout is not None and not (root / variant.core_layout).is_file():
+            raise BaselineError(f"no {variant.core_layout}: run make gds first")
+        if variant.rz_bench not in bench_names(variant.rz_config, root):
+            raise BaselineError(f"{variant.rz_config} has no bench {variant.rz_bench}, which "
+                                f"prints {variant.rz_figure}")
+        problems = compare_cells((root / variant.cell).read_text(),
+                                 (root / variant.fixed_cell).read_text())
         if problems:
-            raise BaselineError(f"{FIXED_CELL} against {CELL}: " + "; ".join(problems))
+            raise BaselineError(f"{variant.fixed_cell} against {variant.cell}: "
+                                + "; ".join(problems))
 
-        missing = make_copy(root, copy, tracked_files(root))
+        missing = make_copy(root, copy, tracked_files(root), variant.cell, variant.fixed_cell)
         if missing:
             raise BaselineError("tracked files missing from the working tree: "
                                 + ", ".join(missing))
-        print(f"baseline: {COPY} holds the tracked files, {FIXED_CELL} as {CELL}",
-              file=sys.stderr)
+        print(f"baseline: {variant.copy} holds the tracked files, {variant.fixed_cell} as "
+              f"{variant.cell}", file=sys.stderr)
 
-        # product and copy on the schematic, product extracted, then R_Z gm6
+        # phase margins, then R_Z in the follower
         pm: dict[tuple[str, str], dict[str, float]] = {}
         rzgm6: dict[tuple[str, str], dict[str, float]] = {}
-        runs = [
-            ("product", root, CONFIG, BENCHES, "build/signoff/baseline.schematic", True),
-            ("product", root, CONFIG, ("loop",), "build/signoff/baseline.extracted", False),
-            ("baseline", copy, CONFIG, BENCHES, "build/signoff/baseline.schematic", True),
-        ]
-        for name, where, config, benches, out, schematic in runs:
+        for name, where, config, benches, out, schematic in runs(variant, root, copy):
             label = f"{name}, {'schematic' if schematic else 'extracted core'}"
             lines, view, status = signoff_sim(where, config, benches, out, args.jobs,
-                                              schematic, label)
+                                              schematic, label, variant.core)
             checked(lines, status, benches, label)
             if view != ("schematic" if schematic else "extracted"):
                 raise BaselineError(f"{label}: the core ran {view}")
-            pm[(name, view)] = read_row(where / out / "spec" / "values.csv", PM_ROW)
+            pm[(name, view)] = read_row(where / out / "spec" / "values.csv", variant.pm_row)
 
         for name, where in (("product", root), ("baseline", copy)):
-            label = f"{name}, R_Z gm6"
-            lines, view, status = signoff_sim(where, MARGINS, ("headroom",),
-                                              "build/signoff/baseline.headroom", args.jobs,
-                                              True, label)
-            checked(lines, status, ("headroom",), label)
+            label = f"{name}, {variant.rz_label}"
+            lines, view, status = signoff_sim(where, variant.rz_config, (variant.rz_bench,),
+                                              f"{variant.run_prefix}.{variant.rz_bench}",
+                                              args.jobs, True, label, variant.core)
+            checked(lines, status, (variant.rz_bench,), label)
             if view != "schematic":
                 raise BaselineError(f"{label}: the core ran {view}")
-            rzgm6[(name, view)] = bench_figure(lines, "headroom", RZ_FIGURE)
+            rzgm6[(name, view)] = bench_figure(lines, variant.rz_bench, variant.rz_figure)
 
-        text = table(pm, rzgm6)
+        text = table(pm, rzgm6, variant)
     except (BaselineError, OSError, ValueError) as exc:
         print(f"baseline: {exc}", file=sys.stderr)
         return 1

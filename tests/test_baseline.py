@@ -1,12 +1,16 @@
 import csv
 import re
+import shutil
+from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
+from shrike import baseline as baseline_module
 from shrike.baseline import (CELL, CORNERS, FIXED_CELL, BaselineError, bench_figure,
-                             compare_cells, extremes, make_copy, read_row, run_problems, spread,
-                             table, write_pm)
+                             bench_names, compare_cells, extremes, make_copy, read_row, runs,
+                             run_problems, spread, table, write_pm)
+from shrike.variants import VARIANTS, variant
 
 PM = {"tt": 72.35, "ss_cold": 75.66, "ss_hot": 67.71, "ff_cold": 70.10, "ff_hot": 73.02}
 
@@ -162,3 +166,240 @@ def test_table_and_pm_csv(tmp_path):
     assert len(rows) == 10
     assert rows[-1] == {"copy": "baseline", "view": "schematic", "corner": "ff_hot",
                         "pm_deg": f"{73.02 - 8.0:.4f}"}
+
+
+# the class-AB variant
+
+AB = VARIANTS["ab"]
+
+TRACKING = [
+    "tracking tt: rz_gm=6.0084, gm6_ms=2.9908\n",
+    "tracking ss_cold: rz_gm=4.3463, gm6_ms=2.0231\n",
+    "tracking ss_hot: rz_gm=6.016, gm6_ms=3.2673\n",
+    "tracking ff_cold: rz_gm=6.5333, gm6_ms=3.7791\n",
+    "tracking ff_hot: rz_gm=8.155, gm6_ms=3.0044\n",
+    "Not a sign-off. Schematic of shrike_bias, shrike_core_ab, shrike_fb; runs in x/spec\n",
+]
+
+CLASS_A_TABLE = """phase margin (deg), ac loop slew step benches at the limits' five corners
+corner    product, schematic    product, extracted    baseline, schematic   
+tt        72.35                 72.35                 72.35                 
+ss_cold   75.66                 76.16                 73.66                 
+ss_hot    67.71                 68.71                 63.71                 
+ff_cold   70.10                 71.60                 64.10                 
+ff_hot    73.02                 75.02                 65.02                 
+
+phase-margin spread, greatest less least over the five corners
+  product, schematic: 7.95 deg (75.66 at ss_cold, 67.71 at ss_hot)  (schematic)
+  product, extracted: 7.45 deg (76.16 at ss_cold, 68.71 at ss_hot)  (extracted)
+  baseline, schematic: 9.95 deg (73.66 at ss_cold, 63.71 at ss_hot)  (schematic)
+
+R_Z gm6 in the unity-gain follower (headroom bench), least and greatest
+  product, schematic: 4.41 (ss_cold) to 4.8 (ss_hot), at tt 4.52  (schematic)
+  baseline, schematic: 3.3 (ss_cold) to 10.3 (ss_hot), at tt 4.51  (schematic)
+"""
+
+
+def shifted(values, step):
+    return {c: v + step * i for i, (c, v) in enumerate(values.items())}
+
+
+def test_variant_table():
+    assert variant("") is variant(None) is variant("a") is VARIANTS["a"]
+    assert variant("ab") is AB
+    assert (AB.config, AB.core, AB.cell, AB.fixed_cell) == (
+        "signoff/shrike_ab.toml", "shrike_core_ab", "cells/shrike_stage2_ab.spice",
+        "cells/shrike_stage2_ab_fixed.spice")
+    assert (AB.rz_bench, AB.rz_figure, AB.pm_row, AB.core_layout) == (
+        "tracking", "rz_gm", "pm", None)
+    for name in ("abc", "A", "b"):
+        with pytest.raises(ValueError, match="unknown variant"):
+            variant(name)
+
+
+def test_class_a_table_is_unchanged():
+    pm = {("product", "schematic"): PM, ("product", "extracted"): shifted(PM, 0.5),
+          ("baseline", "schematic"): shifted(PM, -2.0)}
+    rz = {("product", "schematic"): bench_figure(HEADROOM, "headroom", "rzgm6_a"),
+          ("baseline", "schematic"): {"tt": 4.51, "ss_cold": 3.3, "ss_hot": 10.3,
+                                      "ff_cold": 4.0, "ff_hot": 7.9}}
+    assert table(pm, rz) == table(pm, rz, VARIANTS["a"]) == CLASS_A_TABLE
+
+
+def test_runs_of_each_variant(tmp_path):
+    copy = tmp_path / "copy"
+    assert runs(VARIANTS["a"], tmp_path, copy) == [
+        ("product", tmp_path, "signoff/shrike.toml", ("ac", "loop", "slew", "step"),
+         "build/signoff/baseline.schematic", True),
+        ("product", tmp_path, "signoff/shrike.toml", ("loop",),
+         "build/signoff/baseline.extracted", False),
+        ("baseline", copy, "signoff/shrike.toml", ("ac", "loop", "slew", "step"),
+         "build/signoff/baseline.schematic", True),
+    ]
+    assert runs(AB, tmp_path, copy) == [
+        ("product", tmp_path, "signoff/shrike_ab.toml", ("ac", "loop", "slew", "step"),
+         "build/signoff/baseline_ab.schematic", True),
+        ("baseline", copy, "signoff/shrike_ab.toml", ("ac", "loop", "slew", "step"),
+         "build/signoff/baseline_ab.schematic", True),
+    ]
+
+
+def test_tracking_figure_in_both_orders():
+    values = bench_figure(TRACKING, "tracking", "rz_gm")
+    assert values == {"tt": 6.0084, "ss_cold": 4.3463, "ss_hot": 6.016, "ff_cold": 6.5333,
+                      "ff_hot": 8.155}
+    assert extremes(values) == ("ss_cold", 4.3463, "ff_hot", 8.155)
+    swapped = [ln.replace("4.3463", "X").replace("8.155", "4.3463").replace("X", "8.155")
+               for ln in TRACKING]
+    assert extremes(bench_figure(swapped, "tracking", "rz_gm")) == (
+        "ff_hot", 4.3463, "ss_cold", 8.155)
+    with pytest.raises(BaselineError, match="0 values"):
+        bench_figure(TRACKING, "tracking", "rzgm6_a")
+    with pytest.raises(BaselineError, match="ss_hot"):
+        bench_figure([ln for ln in TRACKING if "ss_hot" not in ln], "tracking", "rz_gm")
+
+
+def test_class_ab_table():
+    pm = {("product", "schematic"): PM, ("baseline", "schematic"): shifted(PM, -2.0)}
+    rz = {("product", "schematic"): bench_figure(TRACKING, "tracking", "rz_gm")}
+    lines = table(pm, rz, AB).splitlines()
+    assert lines[1] == ("shrike_core_ab has no layout yet: every run is on the schematic, and "
+                        "there is no extracted product run")
+    assert "extracted" not in lines[2]
+    assert "R_Z (gm6 + gm7) in the unity-gain follower (tracking bench), least and greatest" in lines
+    assert "  product, schematic: 4.35 (ss_cold) to 8.15 (ff_hot), at tt 6.01  (schematic)" in lines
+
+
+def test_class_ab_fixed_cell_matches_the_product():
+    product = (ROOT / AB.cell).read_text()
+    fixed = (ROOT / AB.fixed_cell).read_text()
+    assert compare_cells(product, fixed) == []
+    tracking = fixed.replace("XMZ Y VDD X X", "XMZ Y VZ X X")
+    assert compare_cells(product, tracking) == ["XMZ's gate is on VZ, not VDD"]
+    resized = re.sub(r"^(XM7 OUT P VS7 VDD \S+ w=)\S+", r"\g<1>200", fixed, flags=re.M)
+    assert resized != fixed
+    assert compare_cells(product, resized) == ["XM7 differs from the product's"]
+    # class A's fixed cell is no stand-in for the variant's
+    assert compare_cells(product, (ROOT / FIXED_CELL).read_text()) != []
+
+
+def test_class_ab_copy(tmp_path):
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    (root / AB.cell).write_text("product ab\n")
+    (root / AB.fixed_cell).write_text("fixed ab\n")
+    (root / CELL).write_text("product a\n")
+    copy = root / AB.copy
+    assert make_copy(root, copy, [AB.cell, CELL], AB.cell, AB.fixed_cell) == []
+    assert (copy / AB.cell).read_text() == "fixed ab\n"
+    assert (copy / CELL).read_text() == "product a\n"
+
+
+def test_bench_names(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "base.toml").write_text('[[bench]]\nname = "ac"\n')
+    (tmp_path / "signoff" / "top.toml").write_text(
+        'include = "signoff/base.toml"\n\n[[bench]]\nname = "tracking"\n')
+    assert bench_names("signoff/top.toml", tmp_path) == {"ac", "tracking"}
+    (tmp_path / "signoff" / "base.toml").write_text("[[bench]\n")
+    with pytest.raises(BaselineError, match="cannot read"):
+        bench_names("signoff/top.toml", tmp_path)
+
+
+class Refused:
+    """Stands in for subprocess where nothing may run."""
+
+    def __getattr__(self, name):
+        pytest.fail(f"subprocess.{name} was called")
+
+
+def test_unknown_variant_runs_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(baseline_module, "subprocess", Refused())
+    assert baseline_module.main(["-j", "2", "--variant", "abc"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == [
+        "baseline: unknown variant 'abc': the variants are a, ab (empty is class A)"]
+    assert list(tmp_path.iterdir()) == []
+
+
+def project(root: Path, tracking: bool) -> list[str]:
+    """A project with the variant's cells and a configuration, its tracked files returned."""
+    for name in (AB.cell, AB.fixed_cell, "signoff/shrike.limits.toml"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(ROOT / name, root / name)
+    benches = ["ac", "loop", "slew", "step"] + (["tracking"] if tracking else [])
+    (root / AB.config).write_text("".join(f'[[bench]]\nname = "{b}"\n\n' for b in benches))
+    return [AB.cell, AB.fixed_cell, "signoff/shrike.limits.toml", AB.config]
+
+
+def fake_signoff(calls, pm, rz):
+    """A signoff sim that answers from the tables pm and rz, by the folder that it runs in."""
+
+    class Run:
+        def __init__(self, cmd, cwd, **kwargs):
+            calls.append((cmd, Path(cwd)))
+            copy = "baseline" if Path(cwd).name == "baseline_ab" else "product"
+            out = Path(cwd) / cmd[cmd.index("--out") + 1]
+            (out / "spec").mkdir(parents=True)
+            (out / "netlists").mkdir()
+            (out / "netlists" / "shrike_core_ab.schematic.spice").write_text("* x\n")
+            rows = "".join(f"pm,{c},{v},deg,schematic\n" for c, v in pm[copy].items())
+            (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + rows)
+            lines = []
+            for bench in cmd[2:cmd.index("--corner")]:
+                for corner in CORNERS:
+                    if bench == "tracking":
+                        lines.append(f"tracking {corner}: rz_gm={rz[copy][corner]}\n")
+                    else:
+                        lines.append(f"{bench} {corner}: figure=1.0\n")
+            lines.append("Not a sign-off. Schematic of shrike_bias, shrike_core_ab, shrike_fb; "
+                         f"runs in {out.relative_to(cwd)}/spec\n")
+            self.stdout = iter(lines)
+
+        def wait(self):
+            return 0
+
+    return Run
+
+
+def test_class_ab_baseline(tmp_path, monkeypatch, capsys):
+    files = project(tmp_path, tracking=True)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(baseline_module, "tracked_files", lambda root: files)
+    pm = {"product": PM, "baseline": shifted(PM, -2.0)}
+    rz = {"product": bench_figure(TRACKING, "tracking", "rz_gm"),
+          "baseline": {"tt": 6.0084, "ss_cold": 4.3609, "ss_hot": 12.422, "ff_cold": 4.4045,
+                       "ff_hot": 6.916}}
+    calls = []
+    monkeypatch.setattr(baseline_module.subprocess, "Popen", fake_signoff(calls, pm, rz))
+    assert baseline_module.main(["-j", "2", "--variant", "ab"]) == 0
+    copy = tmp_path / "build" / "baseline_ab"
+    assert [(cmd[2:cmd.index("--corner")], where) for cmd, where in calls] == [
+        (["signoff/shrike_ab.toml", "ac", "loop", "slew", "step"], tmp_path),
+        (["signoff/shrike_ab.toml", "ac", "loop", "slew", "step"], copy),
+        (["signoff/shrike_ab.toml", "tracking"], tmp_path),
+        (["signoff/shrike_ab.toml", "tracking"], copy),
+    ]
+    assert all("--schematic" in cmd for cmd, _ in calls)
+    assert (copy / AB.cell).read_text() == (ROOT / AB.fixed_cell).read_text()
+    out = capsys.readouterr().out
+    assert out == table({("product", "schematic"): PM,
+                         ("baseline", "schematic"): shifted(PM, -2.0)},
+                        {("product", "schematic"): rz["product"],
+                         ("baseline", "schematic"): rz["baseline"]}, AB)
+    assert "  baseline, schematic: 4.36 (ss_cold) to 12.4 (ss_hot), at tt 6.01  (schematic)" in out
+    with (copy / "pm.csv").open(newline="") as fh:
+        assert len(list(csv.DictReader(fh))) == 10
+
+
+def test_class_ab_baseline_needs_the_tracking_bench(tmp_path, monkeypatch, capsys):
+    files = project(tmp_path, tracking=False)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(baseline_module, "tracked_files", lambda root: files)
+    monkeypatch.setattr(baseline_module, "subprocess", Refused())
+    assert baseline_module.main(["-j", "2", "--variant", "ab"]) == 1
+    err = capsys.readouterr().err
+    assert "signoff/shrike_ab.toml has no bench tracking, which prints rz_gm" in err
+    assert not (tmp_path / "build").exists()
