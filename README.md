@@ -172,11 +172,13 @@ On a fresh machine, from the project's root:
 
     make sim                      # the ac, loop, slew and step benches at tt, 1.8 V, 27 C
     make sim CORNER=ss VDD=1.62 TEMP=-40
+    make sim VARIANT=ab           # the same benches on the class-AB variant
     make layout                   # draws every block and the macro, extracts them, runs LVS
     make antenna                  # Magic's antenna rules on every drawn cell
     make test                     # the test command: pytest, the layout, every configuration
     make model GAIN=2 VSTEP=0.5 CORNER=ff
     make baseline                 # phase-margin spread, product against a fixed-gate copy
+    make baseline VARIANT=ab      # the same for the class-AB variant
     make grid                     # loop and step at 40 PVT points
     make plots                    # the datasheet's plots, after make baseline
     make ab-load                  # both macros into resistive loads, for the datasheet
@@ -187,7 +189,9 @@ pytest and klayout from PyPI), draws the blocks, and prints each figure tagged s
 extracted (the core's view). CORNER is a corner of the limits (tt, ss_cold, ss_hot, ff_cold,
 ff_hot) or a bare process (tt, ss, ff, sf, fs; res and cap typical, 1.8 V and 27 C unless VDD
 and TEMP are given); an unknown name is refused. The rows' figures print first, each
-with its unit, and the bench's other figures after. `make gds` draws every block into
+with its unit, and the bench's other figures after. make sim and make baseline take VARIANT=ab
+for the class-AB variant, and VARIANT empty or a for class A. Any other VARIANT is refused with a
+one-line error and exit status 2 before any simulation runs. `make gds` draws every block into
 build/gds/, assembles build/gds/shrike_amp.gds and writes the LEF abstracts of shrike_amp and
 shrike_fb into build/lef/. `make layout-png` redraws the layouts' pictures in doc/.
 
