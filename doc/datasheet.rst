@@ -244,6 +244,29 @@ replica cannot follow, against the non-dominant poles.
 .. image:: pm_corners.png
    :alt: phase margin over the five corners, product and fixed-gate baseline
 
+The class-AB variant (``make baseline VARIANT=ab``) has a replica of its own, a cascoded copy of
+M6's current into M6r and Mzr at M6's density, so that R_Z (gm6 + gm7) is set by device ratios
+as R_Z gm6 is in class A. Its fixed-gate copy (cells/shrike_stage2_ab_fixed.spice, Mz 4.54/0.8
+with its gate on VDD) has the product's R_Z (gm6 + gm7) of 3.85 at tt. Both run on the
+schematic, since the variant is not drawn. The run on commit 9d2544d gave:
+
+========  ===================  =====================
+corner    product, schematic   fixed gate, schematic
+========  ===================  =====================
+tt        70.91 deg            72.05 deg
+ss_cold   73.59                71.91
+ss_hot    66.26                76.14
+ff_cold   67.13                66.51
+ff_hot    74.24                75.99
+spread    7.98                 9.62
+========  ===================  =====================
+
+R_Z (gm6 + gm7) in the follower stays between 3.67 (ff_cold) and 4.13 (ss_hot) with the replica
+and moves from 2.71 (ff_cold) to 7.95 (ss_hot) with the fixed gate. As in class A the fixed
+gate's large R_Z at ss_hot lifts the phase margin there, with a slow doublet. Before the
+variant had its own replica, the class-A replica on I_B left its spread at 16.2 deg (design
+failures, section 30).
+
 The model
 ---------
 
@@ -339,37 +362,47 @@ build/grid/grid.md.
 shrike_amp_ab: the class-AB variant
 -----------------------------------
 
-``shrike_amp_ab`` (cells/shrike_amp_ab.spice) has shrike_amp's pins and uses the same reference,
-input pair and replica; its second stage, shrike_stage2_ab, is class AB, for loads of 2 kohm and
-more to a mid-supply rail. It is not drawn: every figure in this section is of the variant's
-core on its schematic, with estimated wire loads, and of the reference and divider as drawn and
+``shrike_amp_ab`` (cells/shrike_amp_ab.spice) has shrike_amp's pins and uses the same
+reference; its core has a first stage with class A's devices (shrike_pair_ab), a class-AB second
+stage (shrike_stage2_ab) for loads of 2 kohm and more to a mid-supply rail, and a replica of its
+own (shrike_replica_ab). It is not drawn: every figure in this section is of the variant's core
+on its schematic, with estimated wire loads, and of the reference and divider as drawn and
 extracted, from ``signoff run signoff/shrike_ab.toml`` (SIGNOFF PASS) and ``signoff run
-signoff/shrike_ab_cross.toml`` on commit 4496ea3, and ``make ab-load`` on the same commit.
+signoff/shrike_ab_cross.toml`` (SIGNOFF OPEN) on commit 9d2544d, and ``make ab-load`` on the same
+commit.
 
-M6 (nfet_01v8_lvt, 330/1) sinks and M7 (pfet_01v8_lvt, 288/1) sources; their gates are X, the
-pair's output, and P. Between them a floating control, MABn and MABp in parallel with I_B
+M6 (nfet_01v8_lvt, 210/0.8) sinks and M7 (pfet_01v8_lvt, 432/1.5) sources; their gates are X,
+the pair's output, and P. Between them a floating control, MABn and MABp in parallel with I_B
 through them from M10 into P and out of X through M11, holds Vgs6 + Vsg7 near its quiescent
 sum, so that one side turns down as the other drives. Two translinear loops set the quiescent
-current I_q from I_B whatever VDD is: VBN is the Vgs of an M6 copy and of an MABn copy,
-VBP is VDD less the Vsg of an M7 copy and of an MABp copy. MABp and MBP2 each sit in an n-well
-on their own source. Cc (1.9 pF) and the triode Mz run from OUT to X as in class A, Mz's gate
-from the replica. With EN low M7's source is cut by a standard-Vt switch, P, VBN, the NMOS
-bias line and OUT go to VSS and VBP to VDD.
+current I_q from I_B whatever VDD is: VBN is the Vgs of an M6 copy and of an MABn copy, VBP is
+VDD less the Vsg of an M7 copy and of an MABp copy. MABp and MBP2 each sit in an n-well on their
+own source. Cc (2.18 pF) and the triode Mz run from OUT to X as in class A. Mz's gate comes
+from a replica whose current is a cascoded copy of M6's, so that its node R sits on X at every
+corner, with or without load. A 3 pF MIM from P to VDD places the pole at P under UGB at the
+corners where UGB is highest. With EN low M7's source is cut by a standard-Vt switch, P, VBN, the
+NMOS bias line and OUT go to VSS and VBP to VDD.
 
 =======================  =========  ===============  ============================================
 device                   W/L (um)   at tt            role
 =======================  =========  ===============  ============================================
-M6                       330/1      147 uA, 3.0 mS   sinks; gate X
-M7                       288/1      147 uA, 1.7 mS   sources; gate P, source through M7S
-MABn, MABp               4/1,       7.2, 2.7 uA      floating control between P and X
-                         108/0.75
+M6                       210/0.8    147 uA           sinks; gate X, on the mirror's D1
+M7                       432/1.5    147 uA           sources; gate P, source through M7S
+MABn, MABp               4/1,       about 7, 2.5 uA  floating control between P and X
+                         216/0.75
 M10, M11                 40/2,      I_B              I_AB into P and out of X
                          40/8
-MBN1, MBN2               15/1, 8/1  I_B              VBN: the NMOS loop aims at 22 x I_B
-MBP1, MBP2               3.2/1,     I_B/8            VBP: the PMOS loop aims at 11.25 x I_B
-                         27/0.75
-Cc, Mz                   31 x 31,   R_Z (gm6+gm7)    compensation, Mz's gate from the replica
-                         41.25/1    6.0
+MBN1, MBN2               3.1/0.8,   I_B/4            VBN: the NMOS loop, which leads
+                         2/1
+MBP1, MBP2               7/1.5,     I_B/8            VBP: the PMOS loop
+                         54/0.75
+M6c, MCS; MPA, MPZ       5/0.8;     3.5 uA           replica: a copy of one of M6's fingers,
+                         10/2                        cascoded, mirrored into the stack
+M6r, Mzr                 5/0.8      3.5 uA           replica stack at M6's density; VZ to Mz
+Cc, Mz                   33 x 33,   R_Z (gm6+gm7)    compensation; aim 3.91
+                         85/0.8     3.85
+CP                       38.7 x     3 pF             pole at P, to VDD
+                         38.7
 M7S                      200/0.3    switch           cuts M7's source with EN low
 =======================  =========  ===============  ============================================
 
@@ -378,45 +411,55 @@ The variant's rows at the five corners (2 pF unless a load is named):
 ==========================================  =======  =======  =======  =======  =======  =============
 parameter                                   tt       ss_cold  ss_hot   ff_cold  ff_hot   limit
 ==========================================  =======  =======  =======  =======  =======  =============
-open-loop DC gain (dB)                      74.84    76.62    73.62    75.23    72.44    >= 66
-unity-gain bandwidth (MHz)                  19.01    15.26    23.14    25.29    14.85    >= 10
-phase margin, follower (deg)                69.50    68.97    62.33    65.94    78.50    >= 55
-slew rate, rising (V/us)                    18.03    10.88    28.89    21.18    15.25    >= 5
-slew rate, falling (V/us)                   15.67    9.92     24.25    18.48    13.23    >= 5
-input offset sigma, 100 samples (mV)        1.69     1.70     1.69     1.67     1.69     <= 3
-gain-2 settling, 0.15 to 0.40 V (ns)        76.5     105.9    113.9    81.9     89.8     <= 500
-supply current, gain 2 (uA)                 267.4                                        <= 280
+open-loop DC gain (dB)                      75.60    77.90    74.67    75.66    72.85    >= 66
+unity-gain bandwidth (MHz)                  15.38    11.81    19.10    20.60    12.02    >= 10
+phase margin, follower (deg)                70.91    73.59    66.26    67.13    74.24    >= 55
+slew rate, rising (V/us)                    14.25    9.03     22.26    16.82    12.32    >= 5
+slew rate, falling (V/us)                   13.20    8.18     20.14    15.70    11.48    >= 5
+input offset sigma, 100 samples (mV)        1.87     1.87     1.86     1.84     1.86     <= 3
+gain-2 settling, 0.15 to 0.40 V (ns)        165.2    202.7    143.1    132.2    189.4    <= 500
+supply current, gain 2 (uA)                 250.5                                        <= 280
 reference current after start-up (uA)       10.00    6.51     15.27    10.19    10.16    >= 1
-UGB, 2 kohm with 2 pF (MHz)                 15.77    11.71    18.53    22.40    12.96    >= 10
-phase margin, 2 kohm with 2 pF (deg)        86.6     89.8     76.4     86.2     94.6     >= 55
-THD, gain 2, 0.6 V pp, 10 kHz, 2 kohm (dB)  -66.18   -60.65   -68.75   -70.38   -65.23   <= -60
-open-loop DC gain, 10 kohm (dB)             64.77    63.59    64.46    66.22    62.67    >= 60
-output low end, gain -2, 10 kohm (V)        0.068    0.079    0.083    0.060    0.085    <= 0.25
-VDD less output high end, same (V)          0.009    0.010    0.013    0.007    0.009    <= 0.25
-output current sourced, OUT VDD-0.3 V (mA)  3.84     3.07     2.59     5.49     4.13     >= 0.5
-output current sunk, OUT 0.3 V (mA)         13.84    21.48    8.02     21.80    7.50     >= 0.5
-quiescent current of M6 and M7 (uA)         147.2    80.0     206.2    164.1    184.8    0.5 to 2 x tt
-supply current, EN low (uA)                 0.0004   0.0003   0.0057   0.0003   0.0066   <= 1
-OUT, EN low (mV)                            0.0002   0.0002   0.0032   0.0001   0.0021   <= 50
-VBP (V)                                     0.871    0.327    0.791    0.968    1.542    >= 0.2
-VBP less MNV's Vds,sat (V)                  0.750    0.249    0.599    0.873    1.380    >= 0.1
-P - X (V)                                   0.713    0.338    0.577    0.836    1.174    >= 0.2
+UGB, 2 kohm with 2 pF (MHz)                 13.72    10.35    16.48    19.09    10.78    >= 10
+phase margin, 2 kohm with 2 pF (deg)        77.2     80.2     74.3     73.4     79.1     >= 55
+THD, gain 2, 0.6 V pp, 10 kHz, 2 kohm (dB)  -64.14   -60.68   -64.63   -68.08   -60.67   <= -60
+open-loop DC gain, 10 kohm (dB)             64.80    64.39    64.84    65.86    62.37    >= 60
+output low end, gain -2, 10 kohm (V)        0.074    0.083    0.090    0.065    0.092    <= 0.25
+VDD less output high end, same (V)          0.009    0.011    0.014    0.007    0.009    <= 0.25
+output current sourced, OUT VDD-0.3 V (mA)  3.88     3.12     2.62     5.61     4.17     >= 0.5
+output current sunk, OUT 0.3 V (mA)         10.51    15.99    6.20     16.33    5.85     >= 0.5
+quiescent current of M6 and M7 (uA)         146.6    85.0     204.4    156.5    178.7    0.5 to 2 x tt
+supply current, EN low (uA)                 0.0006   0.0004   0.0064   0.0005   0.0248   <= 1
+OUT, EN low (mV)                            0.0003   0.0002   0.0035   0.0001   0.0008   <= 50
+VBP (V)                                     0.902    0.350    0.844    0.989    1.583    >= 0.2
+VBP less MNV's Vds,sat (V)                  0.779    0.270    0.651    0.892    1.419    >= 0.1
+P - X (V)                                   0.683    0.300    0.554    0.805    1.151    >= 0.2
+R_Z (gm6 + gm7), follower                   3.85     4.06     4.13     3.67     3.76     aim 3.91 +-10 %
+X - R (mV)                                  0.42     2.31     0.85     0.16     -1.85
+X - D1 (mV)                                 -3.93    0.39     -19.08   0.45     -0.93    +-5 at tt
 ==========================================  =======  =======  =======  =======  =======  =============
 
-The THD rerun at half the step and a tenth of reltol moves the harmonics by -144 dB at worst
-against the fundamental (ss_cold), 84 dB under the limit. The quiescent current at ss_cold and
-ss_hot is 0.543 and 1.40 of its tt value. The output range is that of the inverting gain -2
-with INP at 0.45 V: OUT within 1 % of its line. The drive rows hold OUT at 0.3 V from a rail
-with the inputs overdriven by 100 mV. The EN-low rows are the larger of two followers at INP
-0.2 V and 0.6 V. A planted slip in the floating control (MABn's gate on the midpoint of the VBN
-stack) drops the phase margin to 36 deg at ss_cold and is caught by the row pm.
+The phase-margin spread with 2 pF is 7.98 deg (goal of shrike_ab.toml, at most 8). Each row of
+the specification with 2 pF is met 10 % inside its limit, and the supply 10 % under 280 uA.
+Three of the variant's own rows are not: THD into 2 kohm (-60.67 dB against -63 dB, 3 dB
+inside its row), the gain into 10 kohm (62.37 dB against 63 dB) and the UGB with 2 kohm (10.35
+MHz against 11 MHz); each stands in signoff/pending (design failures, sections 32 and 33). The
+THD rerun at half the step and a tenth of reltol moves the harmonics by -134.7 dB at worst
+against the fundamental (ss_cold). The quiescent current at ss_cold and ss_hot is 0.580 and
+1.395 of its tt value. The output range is that of the inverting gain -2 with INP at 0.45 V:
+OUT within 1 % of its line. The drive rows hold OUT at 0.3 V from a rail with the inputs
+overdriven by 100 mV. The EN-low rows are the larger of two followers at INP 0.2 V and 0.6 V. A
+planted slip in the floating control (MABn's gate on the midpoint of the VBN stack) cuts the
+current sourced to 0.03 to 0.10 mA and is caught by the row drive_source.
 
-At the thirteen crossings of shrike_cross.toml (shrike_ab_cross.toml) the heavy-load UGB is
-11.02 MHz at worst and its PM 76.9 deg, the 10 kohm gain 60.89 dB, VBP 0.217 V (0.138 V over
-MNV's Vds,sat), P - X 0.298 V, drive 2.50 mA sourced and 5.05 mA sunk, and EN low 0.0065 uA
-and 0.0033 mV. With 2 pF the follower's UGB is 13.84 MHz at worst and its PM 57.58 deg over
-twelve of the crossings (the loop bench's own output in that run); at the thirteenth, fs,
-125 C, 1.62 V with res and cap low, the bench prints no figure (see Known limits).
+At the thirteen crossings of shrike_cross.toml (shrike_ab_cross.toml) the follower with 2 pF
+crosses over at 11.06 MHz at worst with 66.1 deg of phase margin at worst, and gives its figures
+at fs, 125 C, 1.62 V with res and cap low too (17.6 MHz, 68.0 deg, the gain-2 output at INP
+0.15 V within 0.70 % of 0.3 V). R_Z (gm6 + gm7) stays within 7.6 % of its aim, the 10 kohm gain
+is 60.66 dB at worst, VBP 0.243 V (0.163 V over MNV's Vds,sat, both 10 % over their rows), P -
+X 0.261 V, drive 2.52 mA sourced and 3.86 mA sunk, and EN low 0.057 uA and 0.0035 mV. The heavy-
+load UGB is 9.67 MHz at ff, 125 C, 1.62 V and 9.75 MHz at fs, -40 C, 1.62 V, both with res and
+cap high, under the row's 10 MHz (see Known limits); its PM is 73.5 deg at worst.
 
 Into resistive loads, beside the class-A macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -449,9 +492,9 @@ Known limits
 - The route between the macro and the divider (FB to INN and OUT to R1) is the user's and lies in
   neither extraction; the benches carry it as 32 fF on FB and 20 fF on OUT.
 - shrike_amp_ab is not drawn; its figures are of its schematic core with estimated wire loads.
-  The input pair's inner nets D1 and TAIL carry none there.
-- shrike_amp_ab at fs, 125 C, 1.62 V with res and cap low: at gain 2 with INP 0.15 V the
-  output sits 21.8 mV under 0.3 V, the reused input pair being out of saturation, and the
-  loop bench gives no figure there (signoff/pending; design failures, section 27).
-- shrike_amp_ab draws 267.4 uA at tt, within the 280 uA row but above the aim of 200 uA, and
-  its THD at ss_cold is 0.65 dB inside the -60 dB row.
+- shrike_amp_ab with 2 kohm and 2 pF crosses over at 9.67 MHz at ff, 125 C, 1.62 V and 9.75 MHz
+  at fs, -40 C, 1.62 V (res and cap high), under its 10 MHz row; a smaller Cc would meet it but
+  widens the phase-margin spread with 2 pF past 8 deg (signoff/pending; design failures,
+  section 32).
+- shrike_amp_ab's THD into 2 kohm is 0.67 dB inside the -60 dB row at ff_hot and ss_cold, and its
+  gain into 10 kohm 2.4 dB above the 60 dB row at ff_hot.

@@ -556,3 +556,72 @@ the cell, each with the one change that the case names.
        there are out of reach (design failures, sections 8 and 27).
      - shrike_ab_cross.toml: rows x_ugb and x_pm give no figure at that crossing and stand in
        signoff/pending; the other ten rows are met at all thirteen crossings.
+
+Review of revision 3: the variant's tracking and margins
+--------------------------------------------------------
+
+shrike_amp_ab on its schematic, with the drawn reference and divider. The runs named here are
+``signoff run signoff/shrike_ab.toml`` (SIGNOFF PASS) and ``signoff run
+signoff/shrike_ab_cross.toml`` (SIGNOFF OPEN on x_ugb_heavy) on commit 9d2544d, and ``make
+baseline VARIANT=ab`` on the same commit. Since then the planted fault ab_mabn_gate is caught by
+drive_source, not by pm (design failures, section 35), and B3 is mended (section 27).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - T1
+     - A replica on I_B cannot track the variant's output stage: I_q/I_B moves from 12.3 to
+       18.2 over the corners, X sat 14 to 38 mV under R, and R_Z (gm6 + gm7) ran from 4.35 to
+       8.16, with a PM spread of 16.2 deg.
+     - high
+     - shrike_replica_ab: a cascoded copy of M6 mirrored into M6r and Mzr at M6's density, so
+       that R sits on X with or without load. A copy of M7, the plan's example, lost the phase
+       margin into 2 kohm (design failures, section 30).
+     - Tracking bench: R_Z (gm6 + gm7) 3.67 to 4.13 at the five corners (rz_tracking, 6.1 % of
+       the aim 3.91 at worst) and within 7.6 % at the thirteen crossings (x_rz_tracking); X - R
+       within 2.5 mV. PM with 2 pF 66.26 to 74.24 deg, spread 7.98 (goal pm_spread_deg, at most
+       8); the fixed-gate copy spreads 9.62 deg with R_Z (gm6 + gm7) from 2.71 to 7.95.
+   * - T2
+     - The supply budget did not close: 267.4 uA at tt, with nothing left for the I_q that THD
+       at ss_cold needs.
+     - medium
+     - The NB line and the VBN stack at I_B/4; the replica's copy takes 7 uA in place of M9's
+       10; I_q 146 uA at tt.
+     - Row supply_current 250.5 uA (stretch row supply_current_10pct, at most 252, met). THD
+       at ss_cold -60.68 dB, under its target of -63 (pending, design failures, section 33).
+   * - T3
+     - The first stage has no room for the noise aim of 25 nV/rtHz.
+     - low
+     - None in this revision: the variant's pair keeps class A's devices.
+     - None; the variant has no noise row, and class A's noise row is met in CI.
+   * - T4
+     - A first-stage change after the variant is drawn reopens Mz and the layout.
+     - medium
+     - Every schematic change of this revision is made before the drawing: Cc 2.18 pF and Mz
+       85/0.8 for the aim at C_X 1.26 pF.
+     - None yet: the drawn variant's rows come with its layout.
+   * - T5
+     - I_AB does more than bias a gate: the pole at P lies near the gain-2 crossover.
+     - medium
+     - I_AB stays at I_B. The pole at P is placed on purpose under UGB at the high-UGB
+       corners (M7's gate and 3 pF from P to VDD), which narrows the PM spread (design
+       failures, section 31).
+     - Rows pm (66.26 deg at worst), settling (202.7 ns at ss_cold) and slew (8.18 V/us at
+       ss_cold) of shrike_ab.toml. The variant's model carries no pole at P yet: no run covers
+       that part.
+   * - B4
+     - X on the mirror's D1 at tt costs THD at ff_hot, and the targets 10 % inside the rows
+       conflict with the supply target and the PM-spread goal.
+     - medium
+     - M6 210/0.8 with X 3.9 mV under D1 at tt; MBN1 and MBP1 set where THD at ss_cold and
+       ff_hot meet (design failures, sections 32 to 34).
+     - Row d1_balance (-3.93 mV at tt). Stretch rows of shrike_ab.toml: dc_gain, ugb, pm,
+       slew, offset, settling and supply met 10 % inside their rows; thd_10pct (-60.67 dB),
+       gain_10k_10pct (62.37 dB) and ugb_heavy_10pct (10.35 MHz) missed and pending, as is
+       x_ugb_heavy at two crossings (9.67 MHz), each with three recorded attempts.

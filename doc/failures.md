@@ -111,8 +111,9 @@ named in the section. Section 8 onward runs the core extracted where it says so.
 - With the first stage of section 16 (the CI run of commit cfd0b09, extracted core): 33.7 dB at
   1.62 V and 39.7 dB at 1.98 V at this crossing, the pair saturated by 0.1 V from INP 0.355 V
   and 0.295 V, and the gain-2 output within 0.1 % of its line only from 0.346 V and 0.308 V
-  (row x_out_range_low). The rows x_low_end_loop_gain, x_headroom and x_input_range_low carry
-  out_of_reach records of the four attempts above.
+  (row x_out_range_low). The rows x_low_end_loop_gain, x_headroom, x_input_range_low and
+  x_out_range_low carry the four attempts above as out_of_reach records, one file each under
+  doc/attempts/ ("Input pair at fs, 125 C and 1.62 V", attempts 1 to 4).
 
 ## 9. Phase-margin spread over the stretch target
 
@@ -395,8 +396,10 @@ Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the
   0.19 V at TAIL 0.69 V, an operating point of that amplifier alone at that crossing), as in
   class A (section 8); the variant's X, Vgs6 at I_q 226 uA,
   sits at 0.50 V there.
-- Not mended: the variant keeps the class-A pair, whose rows at this crossing are out of
-  reach. x_ugb and x_pm stand in signoff/pending.
+- Fix: the variant's X balanced on D1 at tt (section 34). The pair is still out of saturation
+  there, but X and D1 now move together: the gain-2 output at INP 0.15 V errs by 0.70 % of 0.3 V,
+  loop gain 38.7 dB, and the loop bench gives UGB 17.6 MHz and PM 68.0 deg at that crossing
+  (rows x_ugb and x_pm, met; the run of signoff/shrike_ab_cross.toml on commit 9d2544d).
 
 ## 28. EN low as planned still drew 3.1 uA
 
@@ -419,3 +422,99 @@ Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the
 - Fix: the NMOS loop aims at 220 uA and the PMOS loop at 112.5 uA, and I_q settles at 147 uA:
   0.543 and 1.40 of the tt value at ss_cold and ss_hot (goals iq_low_ratio and
   iq_high_ratio, the run of shrike_ab.toml on commit 4496ea3).
+
+## 30. The variant's replica on I_B did not track its output stage
+
+- Seen: R_Z (gm6 + gm7) of shrike_amp_ab from 4.35 (ss_cold) to 8.16 (ff_hot), 6.01 at tt, and
+  X 14 to 38 mV under the replica's node R at the five corners and ten crossings (design review
+  T1); the phase margin with 2 pF spread 16.2 deg.
+- Cause: the replica ran on I_B while M6 runs on I_q, and I_q/I_B moves with the corner, so Mz's
+  Vgs carried n Ut ln of that ratio.
+- Attempts (`signoff sim` of the loop, heavy-load loop and a probe of R_Z at the five corners, on
+  trial copies of the cells while the replica of commit 41c7157 was designed):
+  1. A 1/24 copy of M7 (gate on P, source on VS7) feeding Mzr and M6r at M6's density: R_Z
+     (gm6 + gm7) 11.6 to 13.1 with the old Mz, X within 3.5 mV of R at rest. With 2 kohm,
+     M6 sinks the load and M7 backs off, so VZ fell while X rose: UGB 38 MHz and PM 44 deg in the
+     heavy-load follower at ss_cold.
+  2. A copy of M6 (gate on X) mirrored into the stack: R follows X with or without load, but the
+     copy's drain sat 0.4 to 0.8 V above M6's, and its channel-length modulation put R 2 to 5 mV
+     off X and R_Z (gm6 + gm7) 8 % off its middle.
+- Fix: the copy of M6 cascoded by MCS (gate on VZ), so that its drain sits near Vgs6, and the
+  PMOS mirror in lvt so that MCS keeps its Vds at ss_hot, 1.62 V (shrike_replica_ab). R_Z
+  (gm6 + gm7) 3.67 to 4.13 at the five corners, within 6.1 % of the aim 3.91, and within 7.6 %
+  at the thirteen crossings; X - R within 2.5 mV (rows rz_tracking and x_rz_tracking, the runs of
+  signoff/shrike_ab.toml and signoff/shrike_ab_cross.toml on commit 9d2544d).
+
+## 31. The variant's phase-margin spread once R_Z tracked
+
+- Seen: with the replica of section 30 and Mz at the aim, PM with 2 pF 59.1 (ss_hot) to 72.4 deg
+  (ff_hot), a spread of 13.3 deg against the 8 deg goal (the five corners, trial copy).
+- Cause: PM fell about 0.9 deg for each MHz of UGB, which spans 1.75 times over the corners
+  with the passives' corners (UGB ~ 1/(R Cc)). Added capacitance showed the lag's sources: 0.2 pF
+  more cost 1.0 deg on D1 (the mirror pole), 1.1 on X (the pole of R_Z with C_X) and 0.8 on
+  OUT, and nothing on P. The mirror at L 1 gained 9 deg at ss_hot but 5 dB of gain; the spread
+  stayed 12.
+- Fix: M6 at L 0.8 (W/L 262, C_X 1.26 pF against 2.0), which also sets X on D1 (section 34);
+  Cc 2.18 pF; M7 432/1.5, whose gate with 3 pF of MIM from P to VDD puts the pole at P under
+  UGB at the high-UGB corners, so that they cross over on gm6 alone. PM 66.26 (ss_hot) to 74.24
+  deg (ff_hot), spread 7.98 deg (goal pm_spread_deg, the run of signoff/shrike_ab.toml on commit
+  9d2544d). The fixed-gate copy spreads 9.62 deg (`make baseline VARIANT=ab`).
+
+## 32. The variant's UGB into 2 kohm against its phase-margin spread
+
+- Seen: with Cc at 2.18 pF the follower with 2 kohm and 2 pF crosses over at 10.35 MHz at
+  ss_cold (target 11 MHz), and at 9.67 MHz at ff, 125 C, 1.62 V and 9.75 MHz at fs, -40 C,
+  1.62 V, both with res and cap high, under the 10 MHz of row x_ugb_heavy (the runs of
+  signoff/shrike_ab.toml and signoff/shrike_ab_cross.toml on commit 9d2544d). With Cc at 1.9 pF
+  it was met at every crossing (11.02 MHz at worst, commit 4496ea3).
+- Cause: with 2 kohm the second stage's gain falls to about 18.5 dB at the corners of least bias
+  current, so UGB falls under gm1/Cc, while the 2 pF UGB at the other corners sets the PM spread
+  (section 31). A smaller Cc lifts the first and widens the second.
+- Attempts, recorded as "Heavy-load UGB of shrike_amp_ab at the crossings", attempts 1 to 3
+  (doc/attempts/): Cc 2.10 pF (9.98 MHz, spread 8.26 deg); M7 576/1.5 with Cc 2.10 pF (10.02 MHz,
+  spread 8.28 deg); a copy of M7 in the replica's stack so that R_Z rises under load (9.61 MHz).
+  At the five corners, 6 pF at P with Cc 2.05 pF gave 10.92 MHz and a spread of 8.23 deg.
+- Not mended: the goal of 8 deg is kept, and row x_ugb_heavy and the target ugb_heavy_10pct
+  stand in signoff/pending.
+
+## 33. The variant's THD and gain into 10 kohm under their targets
+
+- Seen: THD into 2 kohm -60.68 dB at ss_cold and -60.67 dB at ff_hot (target -63 dB), open-loop
+  gain into 10 kohm 62.37 dB at ff_hot (target 63 dB) (the run of signoff/shrike_ab.toml on
+  commit 9d2544d), with the supply at 250.5 uA against its target of 252.
+- Cause: I_q at tt is held to 146 uA by the supply target. At ss_cold the output stage runs on
+  85 uA against the load's 150 uA peak; at ff_hot the harmonics of V(X) and of INP - FB showed the
+  first stage's own second harmonic, which grows as X rises toward D1 (section 34).
+- Attempts, each on a trial copy of the final cells with the one change named (`signoff sim` of
+  thd, ac_10k, loop and the probe at the five corners):
+  1. The NMOS loop leading further (MBN1 2.5, MBP1 16): I_q at ss_cold 0.65 of tt against 0.58,
+     THD -63.3 dB at ss_cold, gain into 10 kohm 64.1 dB, but THD -58.0 dB at ff_hot, where M7
+     is starved and V(X)'s second harmonic grew from 5 to 25 % of its first.
+  2. The pair at 90/2.25 and 100/2.5 (W/L 40): THD -62.1 and -62.0 dB at ss_cold, -63.2 and
+     -64.9 dB at ff_hot, gain into 10 kohm 63.7 and 63.3 dB, but the PM spread 9.9 and 11.5 deg.
+  3. I_q 174 uA at tt: THD -62.5 dB at ss_cold and -60.8 dB at ff_hot, gain into 10 kohm 62.7
+     dB, and the supply at 280 uA.
+- Fix: MBN1 and MBP1 set where THD at ss_cold and ff_hot meet. The targets thd_10pct and
+  gain_10k_10pct stand in signoff/pending.
+
+## 34. X on D1 against THD at ff_hot
+
+- Seen: balancing X on the mirror's D1 at tt cost THD at ff_hot: -64.2 dB with X 12.8 mV under
+  D1 there, -62.6 dB with X 3 mV under, -57.5 dB with X 23 mV over (trial copies, THD at the
+  five corners). Moving D1 by the mirror's size did the same as moving X by M6's.
+- Cause: not isolated. A 1.5 to 3 mV offset in series with INN left THD unmoved, so the pair's
+  operating point is not it; the first stage's own second harmonic follows X - D1.
+- Fix: M6 210/0.8, X 3.9 mV under D1 at tt (row d1_balance, within 5 mV) and within 1 mV of it
+  at ff_hot. At L 1 the same balance needed W 240 and more gate on X (section 31). The variant's
+  own pair (shrike_pair_ab) keeps class A's devices and carries the estimated wire loads of D1
+  and TAIL.
+
+## 35. The variant's planted fault no longer moved the phase margin
+
+- Seen: with MABn's gate on VBM (the planted fault ab_mabn_gate), I_q fell to 60 uA at tt but the
+  phase margin with 2 pF stayed 55.9 deg or more at the five corners, so row pm no longer caught
+  it (trial copy, loop bench).
+- Cause: the replica now follows M6's current, so R_Z (gm6 + gm7) holds as I_q falls.
+- Fix: the fault is aimed at row drive_source. MABn, its gate a Vgs low, cannot pull P down, and
+  the current sourced at VDD - 0.3 V falls to 0.03 to 0.10 mA against 0.5 mA (faults check of the
+  run of signoff/shrike_ab.toml on commit 9d2544d).
