@@ -368,8 +368,8 @@ stage (shrike_stage2_ab) for loads of 2 kohm and more to a mid-supply rail, and 
 own (shrike_replica_ab). It is not drawn: every figure in this section is of the variant's core
 on its schematic, with estimated wire loads, and of the reference and divider as drawn and
 extracted, from ``signoff run signoff/shrike_ab.toml`` (SIGNOFF PASS) and ``signoff run
-signoff/shrike_ab_cross.toml`` (SIGNOFF OPEN) on commit 9d2544d, and ``make ab-load`` on the same
-commit.
+signoff/shrike_ab_cross.toml`` (SIGNOFF OPEN) on commit 9d2544d, and ``make ab-load`` on commit
+5f9868c, whose cells are those of 9d2544d.
 
 M6 (nfet_01v8_lvt, 210/0.8) sinks and M7 (pfet_01v8_lvt, 432/1.5) sources; their gates are X,
 the pair's output, and P. Between them a floating control, MABn and MABp in parallel with I_B

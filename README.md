@@ -180,8 +180,8 @@ signoff/pending: THD into 2 kohm, the gain into 10 kohm and the UGB with 2 kohm.
 <!-- end of results shrike_ab -->
 
 Into 2 kohm at gain 2 (0.6 V pp at 10 kHz) the class-A macro gives -28.0 dB of THD at tt and
--11.2 dB at ss_cold, its output clipped; the variant gives ABLOAD_TT and -60.7 dB (`make
-ab-load` on commit ABLOAD_COMMIT; doc/datasheet.rst compares the two from 1 kohm to 100 kohm). At the
+-11.2 dB at ss_cold, its output clipped; the variant gives -64.1 and -60.7 dB (`make
+ab-load` on commit 5f9868c; doc/datasheet.rst compares the two from 1 kohm to 100 kohm). At the
 thirteen crossings shrike_ab_cross.toml ends SIGNOFF OPEN on one row: the UGB with 2 kohm is
 9.67 MHz at ff, 125 C, 1.62 V and 9.75 MHz at fs, -40 C, 1.62 V (res and cap high) against 10
 MHz, since the Cc that meets it would widen the phase-margin spread past its goal; three
