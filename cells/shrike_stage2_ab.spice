@@ -14,8 +14,9 @@
 * at L 1 the same balance needed W 240 and more gate on X. Its gate, 0.8 pF, is most of C_X,
 * whose pole with R_Z limits the phase margin at the corners where UGB is highest.
 XM6 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=210 l=0.8 ad=60.9 as=60.9 pd=420.58 ps=420.58 nf=42
-* L 1.5 for the gain with 2 pF (2 dB more than at L 1); its gate, 2.4 pF, is most of P's load
-* and puts the pole at P under UGB at the high-UGB corners, which narrows the PM spread
+* L 1.5 for the gain with 2 pF (about 2 dB more than at L 1); its gate, 2.5 pF at tt, is most
+* of P's load and puts the pole at P under UGB at the high-UGB corners, which narrows the PM
+* spread
 XM7 OUT P VS7 VDD sky130_fd_pr__pfet_01v8_lvt w=432 l=1.5 ad=125.28 as=125.28 pd=864.58 ps=864.58 nf=48
 
 * floating class-AB control, I_AB = I_B from M10
