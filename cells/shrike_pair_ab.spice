@@ -1,5 +1,5 @@
 * shrike_pair_ab: first stage of the class-AB variant
-* shrike_pair's devices, undrawn here, so with the estimated wire loads of its inner nets
+* shrike_pair's devices, in a cell of the variant's own
 .subckt shrike_pair_ab VDD VSS INP INN X PB IB EN ENB
 
 * pmos bias, all pfet_01v8 sources at L 2 and 4 um per uA
@@ -30,8 +30,4 @@ XMEN PB EN IB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XMPBU PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD1D D1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMXD X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, undrawn: the drawn class-A pair's extracted D1 and TAIL
-CWD1 D1 VSS 90f
-CWTAIL TAIL VSS 88f
 .ends shrike_pair_ab

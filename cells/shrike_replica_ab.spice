@@ -24,10 +24,4 @@ XM6R R R VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.8 ad=1.45 as=1.45 pd=10.58 
 
 * VZ to VSS when disabled
 XMZD VZ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, undrawn
-CWVZ VZ VSS 49f
-CWA A VSS 15f
-CWR R VSS 10f
-CWC C VSS 5f
 .ends shrike_replica_ab

@@ -80,15 +80,4 @@ XMPVU VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMNVD VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNBD NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOD OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, undrawn: the drawn class-A core's extracted nets (OUT 258 fF, X 115,
-* Y 91, PB 201, VZ 49) scaled by the devices that they reach here
-CWOUT OUT VSS 300f
-CWX X VSS 180f
-CWP P VSS 150f
-CWY Y VSS 91f
-CWVS7 VS7 VSS 60f
-CWVBN VBN VSS 15f
-CWVBP VBP VSS 15f
-CWNB NB VSS 20f
 .ends shrike_stage2_ab
