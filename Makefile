@@ -47,21 +47,23 @@ signoff: $(VENV)/.ready layout
 test: pytest layout antenna
 	$(RUN_CONFIGS); echo "--- signoff/pending: open items ---"; cat signoff/pending; exit $$status
 
-# each drawn leaf's GDS from its script, the macro assembled from them, and the LEF abstracts;
-# make layout adds Magic's extraction and netgen's match, each cell in its own configuration
-LEAVES := $(filter-out draw shrike_amp,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
-DRAWN := $(LEAVES) shrike_amp
-ABSTRACTS := shrike_amp shrike_fb
+# each drawn leaf's GDS from its script, each core assembled with the reference into its macro
+# (shrike_core into shrike_amp, shrike_core_ab into shrike_amp_ab), and the LEF abstracts; make
+# layout adds Magic's extraction and netgen's match, each cell in its own configuration
+LEAVES := $(filter-out draw shrike_amp shrike_amp_ab,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
+MACROS := $(patsubst shrike_core%,shrike_amp%,$(filter shrike_core%,$(LEAVES)))
+DRAWN := $(LEAVES) $(MACROS)
+ABSTRACTS := $(MACROS) shrike_fb
 
 gds: | $(VENV)/.ready
 	for cell in $(LEAVES); do python3 layout/$$cell.py build/gds/$$cell.gds || exit 1; done
-	python3 layout/shrike_amp.py build/gds/shrike_amp.gds
+	for cell in $(MACROS); do python3 layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 	for cell in $(ABSTRACTS); do python3 -m shrike.lef build/gds/$$cell.gds build/lef/$$cell.lef || exit 1; done
 
 layout: gds
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
-# Magic's antenna rules on every drawn cell and the macro
+# Magic's antenna rules on every drawn cell and the macros
 antenna: gds
 	python3 -m shrike.antenna $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 

@@ -15,11 +15,12 @@ METALS = {
     "met4": ((71, 20), (71, 5)),
 }
 
-# direction and use of each pin, by cell
+# direction and use of each pin, by cell; both macros have the same pins
+MACRO_PINS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "EN": ("INPUT", "SIGNAL"),
+              "INP": ("INPUT", "ANALOG"), "INN": ("INPUT", "ANALOG"), "OUT": ("OUTPUT", "ANALOG")}
 PINS = {
-    "shrike_amp": {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "EN": ("INPUT", "SIGNAL"),
-                   "INP": ("INPUT", "ANALOG"), "INN": ("INPUT", "ANALOG"),
-                   "OUT": ("OUTPUT", "ANALOG")},
+    "shrike_amp": MACRO_PINS,
+    "shrike_amp_ab": MACRO_PINS,
     "shrike_fb": {"OUT": ("INPUT", "ANALOG"), "FB": ("OUTPUT", "ANALOG"),
                   "VSS": ("INOUT", "GROUND")},
 }

@@ -195,7 +195,7 @@ On a fresh machine, from the project's root:
     make sim                      # the ac, loop, slew and step benches at tt, 1.8 V, 27 C
     make sim CORNER=ss VDD=1.62 TEMP=-40
     make sim VARIANT=ab           # the same benches on the class-AB variant
-    make layout                   # draws every block and the macro, extracts them, runs LVS
+    make layout                   # draws every block and the macros, extracts them, runs LVS
     make antenna                  # Magic's antenna rules on every drawn cell
     make test                     # the test command: pytest, the layout, every configuration
     make model GAIN=2 VSTEP=0.5 CORNER=ff
@@ -214,8 +214,9 @@ and TEMP are given); an unknown name is refused. The rows' figures print first, 
 with its unit, and the bench's other figures after. make sim and make baseline take VARIANT=ab
 for the class-AB variant, and VARIANT empty or a for class A. Any other VARIANT is refused with a
 one-line error and exit status 2 before any simulation runs. `make gds` draws every block into
-build/gds/, assembles build/gds/shrike_amp.gds and writes the LEF abstracts of shrike_amp and
-shrike_fb into build/lef/. `make layout-png` redraws the layouts' pictures in doc/.
+build/gds/, assembles each core with the reference into its macro (shrike_core into shrike_amp,
+shrike_core_ab into shrike_amp_ab) and writes the LEF abstracts of the macros and of shrike_fb
+into build/lef/. `make layout-png` redraws the layouts' pictures in doc/.
 
 `make model` fits the Python model of errors and noise from block simulations at CORNER
 (its default is tt, GAIN 2 and VSTEP 0.25 V, the input step from 0.15 V) and prints its
@@ -233,8 +234,8 @@ signed off.
 |---|---|
 | cells/ | one block a file, hand-written SPICE: shrike_bias (reference), shrike_pair, shrike_stage2, shrike_replica, shrike_core, shrike_fb (gain-2 divider), shrike_amp (the macro); shrike_stage2_fixed, the fixed-gate second stage of make baseline's copy; shrike_pair_ab, shrike_stage2_ab, shrike_replica_ab, shrike_core_ab and shrike_amp_ab, the class-AB variant; shrike_stage2_ab_fixed, its fixed-gate copy |
 | benches/ | plain ngspice decks: ac, loop, slew, step, offset, supply, startup, noise, psrr, cmrr, out_range, wakeup, headroom, core_ac (the core alone), model (the model's block simulations), thd and drive (both macros into loads); benches/ab/: the variant's decks, the class-A ones copied by make_ab.py and its own (loop_hl, ac_10k, out_range_inv, headroom, disable, tracking) |
-| layout/ | draw.py (the drawing steps), one klayout.db script a drawn cell (shrike_bias, shrike_core, shrike_fb) and shrike_amp.py, which assembles the macro |
+| layout/ | draw.py (the drawing steps and the assembly of a reference and a core), one klayout.db script a drawn cell (shrike_bias, shrike_core, shrike_fb), and shrike_amp.py and shrike_amp_ab.py, which assemble the two macros |
 | shrike/ | Python: extract (phase margin and settling extractors, the benches' post scripts), model (the model, its bench and `make model`), corners and sim (`make sim`), baseline, grid, results (the tables above), lef (the LEF abstracts), antenna (`make antenna`), distortion (THD by correlation over whole periods) |
 | tests/ | pytest; tests/cases: the planted faults that signoff's faults check applies to a copy |
-| signoff/ | shrike.toml (every row, every block extracted), shrike_bias.toml, shrike_core.toml, shrike_fb.toml and shrike_amp.toml (drc, lvs, pex and a row of each drawn cell), shrike_margins.toml and shrike_cross.toml (margins and crossings), shrike_ab.toml and shrike_ab_cross.toml (the class-AB variant), shrike.limits.toml (the specification's locked limits), pending |
+| signoff/ | shrike.toml (every row, every block extracted), shrike_bias.toml, shrike_core.toml, shrike_fb.toml, shrike_amp.toml and shrike_amp_ab.toml (drc, lvs, pex and a row of each drawn cell), shrike_margins.toml and shrike_cross.toml (margins and crossings), shrike_ab.toml and shrike_ab_cross.toml (the class-AB variant), shrike.limits.toml (the specification's locked limits), pending |
 | doc/ | datasheet.rst, design_review.rst (each design-review finding, its failing case and the test that covers it), failures.md, plots.py and the plots it makes, ab_load.py with ab_compare.toml and what it makes (ab_load.rst, thd_load.png), the layouts' pictures, attempts/ (records of attempts on rows that stay unmet) |
