@@ -4,10 +4,10 @@
 
 * pmos bias, all pfet_01v8 sources at L 2 and 4 um per uA
 * MPB takes I_B (10 uA at tt, 6.5 to 15 uA over the corners) through MEN
-XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2
+XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4
 * tail at 4 x I_B, for gm1 and with it the input noise; MPB's density, so its Vsd,sat and the
 * top of the input range are those of a 2 x I_B tail
-XM5 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=8
+XM5 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=16
 
 * input pair, n-well on VDD
 * gm1 240 uS at tt (gm/Id 12) sets UGB with Cc and the input noise with gm3/gm1. W/L 40 holds the

@@ -30,7 +30,7 @@ XMABP X VBP P P sky130_fd_pr__pfet_01v8_lvt w=216 l=0.75 ad=62.64 as=62.64 pd=43
 * I_AB into P and out of X
 * copies of MPB and MNB at I_B; T5 of the review keeps I_AB at I_B, since the pole at P falls
 * with it
-XM10 P PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2
+XM10 P PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4
 XM11 X NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4
 
 * nmos bias line NB, I_B/4
@@ -43,8 +43,9 @@ XMPV VBN PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 * MBN2 half MABn's W; at W 2 its narrow-width Vt lifts I_q at ss_cold (0.58 of tt, against
 * 0.54 with MBN2 at W 8 and I_B)
 XMBN2 VBN VBN VBM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MBN1 at M6's L, W for I_q 146 uA at tt
-XMBN1 VBM VBM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=0.8 ad=0.899 as=0.899 pd=6.78 ps=6.78
+* MBN1 at M6's L; W 2.85 puts THD at ss_cold and ff_hot level on the extracted core, whose
+* one-finger devices carry about 5 % less than the schematic's nf ones at the same Vgs
+XMBN1 VBM VBM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.8 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
 
 * VBP stack: Vsg of an M7 copy and of an MABp copy, I_B/8 into MNV
 * MBP1 at M7's L; W 7 sets the PMOS loop's aim where THD at ss_cold and ff_hot meet

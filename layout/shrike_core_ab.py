@@ -26,7 +26,7 @@ DEVICES = [
     ("M6",    "nfet_01v8_lvt", 210,   0.8,   42,      "OUT",  "X",    "VSS",  "VSS"),
     ("M7",    "pfet_01v8_lvt", 432,   1.5,   48,      "OUT",  "P",    "VS7",  "VDD"),
     ("M7S",   "pfet_01v8",     200,   0.3,   20,      "VS7",  "ENB",  "VDD",  "VDD"),
-    ("MABN",  "nfet_01v8_lvt", 4,     1,     2,       "P",    "VBN",  "X",    "VSS"),
+    ("MABN",  "nfet_01v8_lvt", 4,     1,     1,       "P",    "VBN",  "X",    "VSS"),
     ("MABP",  "pfet_01v8_lvt", 216,   0.75,  24,      "X",    "VBP",  "P",    "P"),
     ("M10",   "pfet_01v8",     40,    2,     4,       "P",    "PB",   "VDD",  "VDD"),
     ("M11",   "nfet_01v8",     40,    8,     4,       "X",    "NB",   "VSS",  "VSS"),
@@ -34,7 +34,7 @@ DEVICES = [
     ("MNB",   "nfet_01v8",     10,    8,     1,       "NB",   "NB",   "VSS",  "VSS"),
     ("MPV",   "pfet_01v8",     10,    2,     1,       "VBN",  "PB",   "VDD",  "VDD"),
     ("MBN2",  "nfet_01v8_lvt", 2,     1,     1,       "VBN",  "VBN",  "VBM",  "VSS"),
-    ("MBN1",  "nfet_01v8_lvt", 3.1,   0.8,   1,       "VBM",  "VBM",  "VSS",  "VSS"),
+    ("MBN1",  "nfet_01v8_lvt", 2.85,  0.8,   1,       "VBM",  "VBM",  "VSS",  "VSS"),
     ("MBP1",  "pfet_01v8_lvt", 7,     1.5,   1,       "VBQ",  "VBQ",  "VDD",  "VDD"),
     ("MBP2",  "pfet_01v8_lvt", 54,    0.75,  6,       "VBP",  "VBP",  "VBQ",  "VBQ"),
     ("MNV",   "nfet_01v8",     5,     8,     1,       "VBP",  "NB",   "VSS",  "VSS"),
@@ -65,7 +65,7 @@ CP = ("XCP", "cap_mim_m3_1", 38.7, 38.7, "P", "VDD")
 
 # fingers on one diffusion, left to right, neighbours sharing a source or drain strip
 # switches and the bias stacks' nmos, the control MABn beside its stack copy MBN2
-SWITCH_ROW = [[("MBN1", 1)], [("MBN2", 1)], [("MABN", 2)], [("MNV", 1)], [("MEN", 1)], [("MD1D", 1), ("MXD", 1)],
+SWITCH_ROW = [[("MBN1", 1)], [("MBN2", 1)], [("MABN", 1)], [("MNV", 1)], [("MEN", 1)], [("MD1D", 1), ("MXD", 1)],
               [("MOD", 1), ("MZD", 1)], [("MPPD", 1), ("MNVD", 1)], [("MNBD", 1)]]
 # M6 in one row of equal fingers, its replica copies at the ends
 STAGE_ROW = [[("M6R", 1)], [("M6DUM", 1)], [("M6", 42), ("M6C", 1), ("MCS", 1)], [("M6DUM", 1)]]
@@ -110,7 +110,8 @@ def build(path):
     canvas = Canvas("shrike_core_ab")
 
     # spines over the left of the rows, the switch row's gate bars each under its own
-    switches = Row.place(devices, SWITCH_ROW, 0, 0)
+    switch_gaps = [270, 1200, 1600, 270, 270, 270, 270, 270]
+    switches = Row.place(devices, SWITCH_ROW, 0, 0, switch_gaps)
 
     def gate_centre(islands, name):
         return next(left + finger.length // 2 for _, _, _, gates_at in islands
@@ -145,7 +146,7 @@ def build(path):
     }
     places = sorted(lanes)
     if min(b - a for a, b in zip(places, places[1:])) < LANE:
-        sys.exit("spines closer than {LANE} nm")
+        sys.exit(f"spines closer than {LANE} nm")
     x = {net: at for at, nets in lanes.items() for net in nets}
     band = places[-1] + LANE
 
@@ -165,7 +166,7 @@ def build(path):
     y += 1600 + 300 + len(switch_tracks) * 700
     switch = Row(canvas, devices, SWITCH_ROW, 0, y, {"VBM": "top", "VBN": "top", "NB": "top", "EN": "top",
                                                      "ENB": "top"},
-                 switch_tracks, below=True, reach=reach(*switch_tracks))
+                 switch_tracks, below=True, reach=reach(*switch_tracks), gaps=switch_gaps)
     y = switch.top + 1000 + BAR_GAP + BAR
     stage = Row(canvas, devices, STAGE_ROW, 0, y, {"X": "top", "R": "bottom", "VZ": "bottom"},
                 ["OUT", "VSS", "R", "C", "A"], reach=reach("OUT", "VSS", "R", "A"), dummy="M6DUM")
