@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import re
 import shutil
 from pathlib import Path
@@ -200,6 +201,28 @@ R_Z gm6 in the unity-gain follower (headroom bench), least and greatest
 """
 
 
+BASELINE_RZ = {"tt": 6.0084, "ss_cold": 4.3609, "ss_hot": 12.422, "ff_cold": 4.4045,
+               "ff_hot": 6.916}
+
+CLASS_AB_TABLE = """phase margin (deg), ac loop slew step benches at the limits' five corners
+corner    product, schematic    product, extracted    baseline, schematic   
+tt        72.35                 72.35                 72.35                 
+ss_cold   75.66                 76.16                 73.66                 
+ss_hot    67.71                 68.71                 63.71                 
+ff_cold   70.10                 71.60                 64.10                 
+ff_hot    73.02                 75.02                 65.02                 
+
+phase-margin spread, greatest less least over the five corners
+  product, schematic: 7.95 deg (75.66 at ss_cold, 67.71 at ss_hot)  (schematic)
+  product, extracted: 7.45 deg (76.16 at ss_cold, 68.71 at ss_hot)  (extracted)
+  baseline, schematic: 9.95 deg (73.66 at ss_cold, 63.71 at ss_hot)  (schematic)
+
+R_Z (gm6 + gm7) in the unity-gain follower (tracking bench), least and greatest
+  product, schematic: 4.35 (ss_cold) to 8.15 (ff_hot), at tt 6.01  (schematic)
+  baseline, schematic: 4.36 (ss_cold) to 12.4 (ss_hot), at tt 6.01  (schematic)
+"""
+
+
 def shifted(values, step):
     return {c: v + step * i for i, (c, v) in enumerate(values.items())}
 
@@ -210,11 +233,19 @@ def test_variant_table():
     assert (AB.config, AB.core, AB.cell, AB.fixed_cell) == (
         "signoff/shrike_ab.toml", "shrike_core_ab", "cells/shrike_stage2_ab.spice",
         "cells/shrike_stage2_ab_fixed.spice")
-    assert (AB.rz_bench, AB.rz_figure, AB.pm_row, AB.core_layout) == (
-        "tracking", "rz_gm", "pm", None)
+    assert (AB.rz_config, AB.rz_bench, AB.rz_figure, AB.pm_row, AB.core_layout) == (
+        "signoff/shrike_ab_margins.toml", "tracking", "rz_gm", "pm",
+        "build/gds/shrike_core_ab.gds")
     for name in ("abc", "A", "b"):
         with pytest.raises(ValueError, match="unknown variant"):
             variant(name)
+
+
+@pytest.mark.parametrize("name", list(VARIANTS))
+def test_rz_bench_in_its_configuration(name):
+    drawn = VARIANTS[name]
+    assert drawn.rz_bench in bench_names(drawn.rz_config, ROOT)
+    assert drawn.core_layout == f"build/gds/{drawn.core}.gds"
 
 
 def test_class_a_table_is_unchanged():
@@ -239,9 +270,18 @@ def test_runs_of_each_variant(tmp_path):
     assert runs(AB, tmp_path, copy) == [
         ("product", tmp_path, "signoff/shrike_ab.toml", ("ac", "loop", "slew", "step"),
          "build/signoff/baseline_ab.schematic", True),
+        ("product", tmp_path, "signoff/shrike_ab.toml", ("loop",),
+         "build/signoff/baseline_ab.extracted", False),
         ("baseline", copy, "signoff/shrike_ab.toml", ("ac", "loop", "slew", "step"),
          "build/signoff/baseline_ab.schematic", True),
     ]
+
+
+def test_runs_of_an_undrawn_core(tmp_path):
+    undrawn = dataclasses.replace(AB, core_layout=None)
+    assert [plan[0] for plan in runs(undrawn, tmp_path, tmp_path / "copy")] == [
+        "product", "baseline"]
+    assert all(plan[-1] for plan in runs(undrawn, tmp_path, tmp_path / "copy"))
 
 
 def test_tracking_figure_in_both_orders():
@@ -260,9 +300,18 @@ def test_tracking_figure_in_both_orders():
 
 
 def test_class_ab_table():
+    pm = {("product", "schematic"): PM, ("product", "extracted"): shifted(PM, 0.5),
+          ("baseline", "schematic"): shifted(PM, -2.0)}
+    rz = {("product", "schematic"): bench_figure(TRACKING, "tracking", "rz_gm"),
+          ("baseline", "schematic"): BASELINE_RZ}
+    assert table(pm, rz, AB) == CLASS_AB_TABLE
+
+
+def test_undrawn_core_table():
+    undrawn = dataclasses.replace(AB, core_layout=None)
     pm = {("product", "schematic"): PM, ("baseline", "schematic"): shifted(PM, -2.0)}
     rz = {("product", "schematic"): bench_figure(TRACKING, "tracking", "rz_gm")}
-    lines = table(pm, rz, AB).splitlines()
+    lines = table(pm, rz, undrawn).splitlines()
     assert lines[1] == ("shrike_core_ab has no layout yet: every run is on the schematic, and "
                         "there is no extracted product run")
     assert "extracted" not in lines[2]
@@ -324,14 +373,22 @@ def test_unknown_variant_runs_nothing(tmp_path, monkeypatch, capsys):
     assert list(tmp_path.iterdir()) == []
 
 
-def project(root: Path, tracking: bool) -> list[str]:
-    """A project with the variant's cells and a configuration, its tracked files returned."""
+def project(root: Path, tracking_in: str | None, gds: bool = True) -> list[str]:
+    """A project with the variant's cells, its configuration and its margins' configuration,
+    the tracking bench in the one named, and the core's GDS unless gds is false. Its tracked
+    files are returned."""
     for name in (AB.cell, AB.fixed_cell, "signoff/shrike.limits.toml"):
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(ROOT / name, root / name)
-    benches = ["ac", "loop", "slew", "step"] + (["tracking"] if tracking else [])
-    (root / AB.config).write_text("".join(f'[[bench]]\nname = "{b}"\n\n' for b in benches))
-    return [AB.cell, AB.fixed_cell, "signoff/shrike.limits.toml", AB.config]
+    for config, benches in ((AB.config, ["ac", "loop", "slew", "step"]),
+                            (AB.rz_config, ["headroom"])):
+        if config == tracking_in:
+            benches.append("tracking")
+        (root / config).write_text("".join(f'[[bench]]\nname = "{b}"\n\n' for b in benches))
+    if gds:
+        (root / AB.core_layout).parent.mkdir(parents=True)
+        (root / AB.core_layout).write_bytes(b"")
+    return [AB.cell, AB.fixed_cell, "signoff/shrike.limits.toml", AB.config, AB.rz_config]
 
 
 def fake_signoff(calls, pm, rz):
@@ -341,10 +398,16 @@ def fake_signoff(calls, pm, rz):
         def __init__(self, cmd, cwd, **kwargs):
             calls.append((cmd, Path(cwd)))
             copy = "baseline" if Path(cwd).name == "baseline_ab" else "product"
+            schematic = "--schematic" in cmd
+            if not schematic:
+                copy += ", extracted"
             out = Path(cwd) / cmd[cmd.index("--out") + 1]
             (out / "spec").mkdir(parents=True)
             (out / "netlists").mkdir()
-            (out / "netlists" / "shrike_core_ab.schematic.spice").write_text("* x\n")
+            if schematic:
+                (out / "netlists" / "shrike_core_ab.schematic.spice").write_text("* x\n")
+            else:
+                (out / "netlists" / "shrike_core_ab.spice").write_text("* extracted x\n")
             rows = "".join(f"pm,{c},{v},deg,schematic\n" for c, v in pm[copy].items())
             (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + rows)
             lines = []
@@ -354,7 +417,9 @@ def fake_signoff(calls, pm, rz):
                         lines.append(f"tracking {corner}: rz_gm={rz[copy][corner]}\n")
                     else:
                         lines.append(f"{bench} {corner}: figure=1.0\n")
-            lines.append("Not a sign-off. Schematic of shrike_bias, shrike_core_ab, shrike_fb; "
+            cells = ("shrike_bias, shrike_core_ab, shrike_fb" if schematic
+                     else "shrike_bias, shrike_fb")
+            lines.append(f"Not a sign-off. Schematic of {cells}; "
                          f"runs in {out.relative_to(cwd)}/spec\n")
             self.stdout = iter(lines)
 
@@ -365,41 +430,51 @@ def fake_signoff(calls, pm, rz):
 
 
 def test_class_ab_baseline(tmp_path, monkeypatch, capsys):
-    files = project(tmp_path, tracking=True)
+    files = project(tmp_path, tracking_in=AB.rz_config)
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(baseline_module, "tracked_files", lambda root: files)
-    pm = {"product": PM, "baseline": shifted(PM, -2.0)}
-    rz = {"product": bench_figure(TRACKING, "tracking", "rz_gm"),
-          "baseline": {"tt": 6.0084, "ss_cold": 4.3609, "ss_hot": 12.422, "ff_cold": 4.4045,
-                       "ff_hot": 6.916}}
+    pm = {"product": PM, "product, extracted": shifted(PM, 0.5), "baseline": shifted(PM, -2.0)}
+    rz = {"product": bench_figure(TRACKING, "tracking", "rz_gm"), "baseline": BASELINE_RZ}
     calls = []
     monkeypatch.setattr(baseline_module.subprocess, "Popen", fake_signoff(calls, pm, rz))
     assert baseline_module.main(["-j", "2", "--variant", "ab"]) == 0
     copy = tmp_path / "build" / "baseline_ab"
     assert [(cmd[2:cmd.index("--corner")], where) for cmd, where in calls] == [
         (["signoff/shrike_ab.toml", "ac", "loop", "slew", "step"], tmp_path),
+        (["signoff/shrike_ab.toml", "loop"], tmp_path),
         (["signoff/shrike_ab.toml", "ac", "loop", "slew", "step"], copy),
-        (["signoff/shrike_ab.toml", "tracking"], tmp_path),
-        (["signoff/shrike_ab.toml", "tracking"], copy),
+        (["signoff/shrike_ab_margins.toml", "tracking"], tmp_path),
+        (["signoff/shrike_ab_margins.toml", "tracking"], copy),
     ]
-    assert all("--schematic" in cmd for cmd, _ in calls)
+    assert ["--schematic" in cmd for cmd, _ in calls] == [True, False, True, True, True]
     assert (copy / AB.cell).read_text() == (ROOT / AB.fixed_cell).read_text()
-    out = capsys.readouterr().out
-    assert out == table({("product", "schematic"): PM,
-                         ("baseline", "schematic"): shifted(PM, -2.0)},
-                        {("product", "schematic"): rz["product"],
-                         ("baseline", "schematic"): rz["baseline"]}, AB)
-    assert "  baseline, schematic: 4.36 (ss_cold) to 12.4 (ss_hot), at tt 6.01  (schematic)" in out
+    assert capsys.readouterr().out == CLASS_AB_TABLE
     with (copy / "pm.csv").open(newline="") as fh:
-        assert len(list(csv.DictReader(fh))) == 10
+        rows = list(csv.DictReader(fh))
+    assert len(rows) == 15
+    assert {(row["copy"], row["view"]) for row in rows} == {
+        ("product", "schematic"), ("product", "extracted"), ("baseline", "schematic")}
 
 
-def test_class_ab_baseline_needs_the_tracking_bench(tmp_path, monkeypatch, capsys):
-    files = project(tmp_path, tracking=False)
+@pytest.mark.parametrize("tracking_in", [AB.config, None])
+def test_class_ab_baseline_needs_the_tracking_bench(tmp_path, monkeypatch, capsys, tracking_in):
+    files = project(tmp_path, tracking_in)
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(baseline_module, "tracked_files", lambda root: files)
     monkeypatch.setattr(baseline_module, "subprocess", Refused())
     assert baseline_module.main(["-j", "2", "--variant", "ab"]) == 1
     err = capsys.readouterr().err
-    assert "signoff/shrike_ab.toml has no bench tracking, which prints rz_gm" in err
+    assert "signoff/shrike_ab_margins.toml has no bench tracking, which prints rz_gm" in err
+    assert [path.name for path in (tmp_path / "build").iterdir()] == ["gds"]
+
+
+def test_class_ab_baseline_needs_the_gds(tmp_path, monkeypatch, capsys):
+    files = project(tmp_path, tracking_in=AB.rz_config, gds=False)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(baseline_module, "tracked_files", lambda root: files)
+    monkeypatch.setattr(baseline_module, "subprocess", Refused())
+    assert baseline_module.main(["-j", "2", "--variant", "ab"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "baseline: no build/gds/shrike_core_ab.gds: run make gds first" in captured.err
     assert not (tmp_path / "build").exists()
