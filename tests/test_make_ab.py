@@ -16,7 +16,8 @@ def test_check_finds_a_stale_copy(tmp_path):
     # a copy of the script and one bench pair, the class-AB copy edited by hand
     (tmp_path / "ab").mkdir()
     (tmp_path / "ab" / "make_ab.py").write_text((ROOT / "benches/ab/make_ab.py").read_text())
-    for name in ("ac", "loop", "slew", "offset", "step", "supply", "startup", "thd", "drive"):
+    for name in ("ac", "loop", "slew", "offset", "step", "supply", "startup", "thd", "drive",
+                 "core_ac"):
         (tmp_path / f"{name}.sp").write_text((ROOT / f"benches/{name}.sp").read_text())
     subprocess.run([sys.executable, "ab/make_ab.py"], cwd=tmp_path, check=True)
     ok = subprocess.run([sys.executable, "ab/make_ab.py", "--check"], cwd=tmp_path)
