@@ -155,7 +155,7 @@ OUT    60.33, 83.91
 (build/lef/shrike_fb.lef): CLASS BLOCK, the cell's size, each pin as the metal under its label
 and every other piece of metal as an obstruction. signoff's lef check finds both true of their
 layouts. Magic's antenna check (``make antenna``) finds no violation on the reference, the core,
-the divider or the macro.
+the divider or the macro, nor on the class-AB core and macro (shrike_amp_ab, below).
 
 ===========  ==========  ===========  =====================
 cell         area (um2)  wiring (fF)  drawn by
@@ -167,7 +167,7 @@ shrike_amp   10712       1294         layout/shrike_amp.py
 ===========  ==========  ===========  =====================
 
 The wiring is the extracted capacitance of each cell's nets, the macro's including its two
-blocks.
+blocks. The class-AB cells are listed with the variant.
 
 Every cell passes KLayout's and Magic's DRC and netgen's LVS. The core's Miller capacitor lies
 over its current sources, whose wiring stays in met2 and below.
@@ -247,25 +247,25 @@ replica cannot follow, against the non-dominant poles.
 The class-AB variant (``make baseline VARIANT=ab``) has a replica of its own, a cascoded copy of
 M6's current into M6r and Mzr at M6's density, so that R_Z (gm6 + gm7) is set by device ratios
 as R_Z gm6 is in class A. Its fixed-gate copy (cells/shrike_stage2_ab_fixed.spice, Mz 4.54/0.8
-with its gate on VDD) has the product's R_Z (gm6 + gm7) of 3.85 at tt. Both run on the
-schematic, since the variant is not drawn. The run on commit 9d2544d gave:
+with its gate on VDD) has the product's R_Z (gm6 + gm7) of 3.84 at tt. The run on commit
+d51f862 gave:
 
-========  ===================  =====================
-corner    product, schematic   fixed gate, schematic
-========  ===================  =====================
-tt        70.91 deg            72.05 deg
-ss_cold   73.59                71.91
-ss_hot    66.26                76.14
-ff_cold   67.13                66.51
-ff_hot    74.24                75.99
-spread    7.98                 9.62
-========  ===================  =====================
+========  ===================  ===================  =====================
+corner    product, schematic   product, extracted   fixed gate, schematic
+========  ===================  ===================  =====================
+tt        73.32 deg            72.28 deg            74.17 deg
+ss_cold   75.99                74.85                73.98
+ss_hot    69.04                68.24                78.80
+ff_cold   69.75                68.77                68.78
+ff_hot    76.24                75.17                77.75
+spread    7.20                 6.93                 10.02
+========  ===================  ===================  =====================
 
-R_Z (gm6 + gm7) in the follower stays between 3.67 (ff_cold) and 4.13 (ss_hot) with the replica
-and moves from 2.71 (ff_cold) to 7.95 (ss_hot) with the fixed gate. As in class A the fixed
-gate's large R_Z at ss_hot lifts the phase margin there, with a slow doublet. Before the
-variant had its own replica, the class-A replica on I_B left its spread at 16.2 deg (design
-failures, section 30).
+R_Z (gm6 + gm7) in the follower stays between 3.67 (ff_cold) and 4.14 (ss_hot) with the replica
+and moves from 2.67 (ff_cold) to 8.05 (ss_hot) with the fixed gate, both on the schematic. As in
+class A the fixed gate's large R_Z at ss_hot lifts the phase margin there, with a slow doublet.
+Before the variant had its own replica, the class-A replica on I_B left its spread at 16.2 deg
+(design failures, section 30).
 
 The model
 ---------
@@ -365,11 +365,11 @@ shrike_amp_ab: the class-AB variant
 ``shrike_amp_ab`` (cells/shrike_amp_ab.spice) has shrike_amp's pins and uses the same
 reference; its core has a first stage with class A's devices (shrike_pair_ab), a class-AB second
 stage (shrike_stage2_ab) for loads of 2 kohm and more to a mid-supply rail, and a replica of its
-own (shrike_replica_ab). It is not drawn: every figure in this section is of the variant's core
-on its schematic, with estimated wire loads, and of the reference and divider as drawn and
-extracted, from ``signoff run signoff/shrike_ab.toml`` (SIGNOFF PASS) and ``signoff run
-signoff/shrike_ab_cross.toml`` (SIGNOFF OPEN) on commit 9d2544d, and ``make ab-load`` on commit
-5f9868c, whose cells are those of 9d2544d.
+own (shrike_replica_ab). Its core is drawn, and every figure of this section is of the extracted
+reference, core and divider, from ``signoff run`` of signoff/shrike_ab.toml (SIGNOFF PASS),
+shrike_ab_cross.toml (SIGNOFF OPEN), shrike_core_ab.toml and shrike_amp_ab.toml (both SIGNOFF
+PASS) on commit d51f862, except the headroom and tracking rows. Those read devices by name and
+stay on the schematic core in shrike_ab_margins.toml (SIGNOFF PASS, same commit).
 
 M6 (nfet_01v8_lvt, 210/0.8) sinks and M7 (pfet_01v8_lvt, 432/1.5) sources; their gates are X,
 the pair's output, and P. Between them a floating control, MABn and MABp in parallel with I_B
@@ -386,13 +386,13 @@ NMOS bias line and OUT go to VSS and VBP to VDD.
 =======================  =========  ===============  ============================================
 device                   W/L (um)   at tt            role
 =======================  =========  ===============  ============================================
-M6                       210/0.8    147 uA           sinks; gate X, on the mirror's D1
-M7                       432/1.5    147 uA           sources; gate P, source through M7S
+M6                       210/0.8    146 uA           sinks; gate X, on the mirror's D1
+M7                       432/1.5    146 uA           sources; gate P, source through M7S
 MABn, MABp               4/1,       about 7, 2.5 uA  floating control between P and X
                          216/0.75
 M10, M11                 40/2,      I_B              I_AB into P and out of X
                          40/8
-MBN1, MBN2               3.1/0.8,   I_B/4            VBN: the NMOS loop, which leads
+MBN1, MBN2               2.85/0.8,  I_B/4            VBN: the NMOS loop, which leads
                          2/1
 MBP1, MBP2               7/1.5,     I_B/8            VBP: the PMOS loop
                          54/0.75
@@ -406,60 +406,121 @@ CP                       38.7 x     3 pF             pole at P, to VDD
 M7S                      200/0.3    switch           cuts M7's source with EN low
 =======================  =========  ===============  ============================================
 
-The variant's rows at the five corners (2 pF unless a load is named):
+The variant's rows at the five corners (2 pF unless a load is named). The last eight lines are
+of the schematic core (shrike_ab_margins.toml):
 
 ==========================================  =======  =======  =======  =======  =======  =============
 parameter                                   tt       ss_cold  ss_hot   ff_cold  ff_hot   limit
 ==========================================  =======  =======  =======  =======  =======  =============
-open-loop DC gain (dB)                      75.60    77.90    74.67    75.66    72.85    >= 66
-unity-gain bandwidth (MHz)                  15.38    11.81    19.10    20.60    12.02    >= 10
-phase margin, follower (deg)                70.91    73.59    66.26    67.13    74.24    >= 55
-slew rate, rising (V/us)                    14.25    9.03     22.26    16.82    12.32    >= 5
-slew rate, falling (V/us)                   13.20    8.18     20.14    15.70    11.48    >= 5
-input offset sigma, 100 samples (mV)        1.87     1.87     1.86     1.84     1.86     <= 3
-gain-2 settling, 0.15 to 0.40 V (ns)        165.2    202.7    143.1    132.2    189.4    <= 500
-supply current, gain 2 (uA)                 250.5                                        <= 280
-reference current after start-up (uA)       10.00    6.51     15.27    10.19    10.16    >= 1
-UGB, 2 kohm with 2 pF (MHz)                 13.72    10.35    16.48    19.09    10.78    >= 10
-phase margin, 2 kohm with 2 pF (deg)        77.2     80.2     74.3     73.4     79.1     >= 55
-THD, gain 2, 0.6 V pp, 10 kHz, 2 kohm (dB)  -64.14   -60.68   -64.63   -68.08   -60.67   <= -60
-open-loop DC gain, 10 kohm (dB)             64.80    64.39    64.84    65.86    62.37    >= 60
-output low end, gain -2, 10 kohm (V)        0.074    0.083    0.090    0.065    0.092    <= 0.25
+open-loop DC gain (dB)                      75.97    78.34    75.02    76.00    73.10    >= 66
+unity-gain bandwidth (MHz)                  14.69    11.34    18.25    19.60    11.57    >= 10
+phase margin, follower (deg)                72.28    74.85    68.24    68.77    75.17    >= 55
+slew rate, rising (V/us)                    13.46    8.48     21.13    15.85    11.66    >= 5
+slew rate, falling (V/us)                   13.18    8.17     19.82    15.70    11.43    >= 5
+input offset sigma, 100 samples (mV)        1.65     1.66     1.65     1.63     1.64     <= 3
+gain-2 settling, 0.15 to 0.40 V (ns)        113.9    128.3    93.9     82.0     133.7    <= 500
+supply current, gain 2 (uA)                 250.4                                        <= 280
+reference current after start-up (uA)       10.01    6.51     15.27    10.19    10.16    >= 1
+UGB, 2 kohm with 2 pF (MHz)                 13.22    10.06    15.82    18.32    10.44    >= 10
+phase margin, 2 kohm with 2 pF (deg)        77.8     80.8     75.4     74.2     79.6     >= 55
+THD, gain 2, 0.6 V pp, 10 kHz, 2 kohm (dB)  -64.04   -60.57   -64.94   -67.81   -60.54   <= -60
+open-loop DC gain, 10 kohm (dB)             65.02    64.50    65.16    66.02    62.53    >= 60
+output low end, gain -2, 10 kohm (V)        0.075    0.084    0.090    0.066    0.092    <= 0.25
 VDD less output high end, same (V)          0.009    0.011    0.014    0.007    0.009    <= 0.25
-output current sourced, OUT VDD-0.3 V (mA)  3.88     3.12     2.62     5.61     4.17     >= 0.5
-output current sunk, OUT 0.3 V (mA)         10.51    15.99    6.20     16.33    5.85     >= 0.5
-quiescent current of M6 and M7 (uA)         146.6    85.0     204.4    156.5    178.7    0.5 to 2 x tt
-supply current, EN low (uA)                 0.0006   0.0004   0.0064   0.0005   0.0248   <= 1
-OUT, EN low (mV)                            0.0003   0.0002   0.0035   0.0001   0.0008   <= 50
-VBP (V)                                     0.902    0.350    0.844    0.989    1.583    >= 0.2
-VBP less MNV's Vds,sat (V)                  0.779    0.270    0.651    0.892    1.419    >= 0.1
-P - X (V)                                   0.683    0.300    0.554    0.805    1.151    >= 0.2
-R_Z (gm6 + gm7), follower                   3.85     4.06     4.13     3.67     3.76     aim 3.91 +-10 %
-X - R (mV)                                  0.42     2.31     0.85     0.16     -1.85
-X - D1 (mV)                                 -3.93    0.39     -19.08   0.45     -0.93    +-5 at tt
+output current sourced, OUT VDD-0.3 V (mA)  3.88     3.11     2.61     5.62     4.17     >= 0.5
+output current sunk, OUT 0.3 V (mA)         10.54    16.03    6.23     16.36    5.87     >= 0.5
+supply current, EN low (uA)                 0.0010   0.0006   0.0027   0.0009   0.0211   <= 1
+OUT, EN low (mV)                            0.0003   0.0003   0.0001   0.0002   -0.0027  <= 50
+quiescent current of M6 and M7 (uA)         146.2    84.2     207.5    153.7    178.6    0.5 to 2 x tt
+VBP (V)                                     0.906    0.355    0.848    0.994    1.587    >= 0.2
+VBP less MNV's Vds,sat (V)                  0.785    0.276    0.657    0.899    1.426    >= 0.1
+P - X (V)                                   0.683    0.301    0.550    0.807    1.151    >= 0.2
+R_Z (gm6 + gm7), follower                   3.85     4.06     4.14     3.67     3.76     aim 3.91 +-10 %
+X - R (mV)                                  0.42     2.30     0.87     0.15     -1.85
+X - D1 (mV)                                 -4.60    -0.57    -18.58   -0.95    -1.51    +-5 at tt
 ==========================================  =======  =======  =======  =======  =======  =============
 
-The phase-margin spread with 2 pF is 7.98 deg (goal of shrike_ab.toml, at most 8). Each row of
+The phase-margin spread with 2 pF is 6.93 deg (goal of shrike_ab.toml, at most 8). Each row of
 the specification with 2 pF is met 10 % inside its limit, and the supply 10 % under 280 uA.
-Three of the variant's own rows are not: THD into 2 kohm (-60.67 dB against -63 dB, 3 dB
-inside its row), the gain into 10 kohm (62.37 dB against 63 dB) and the UGB with 2 kohm (10.35
-MHz against 11 MHz); each stands in signoff/pending (design failures, sections 32 and 33). The
-THD rerun at half the step and a tenth of reltol moves the harmonics by -134.7 dB at worst
-against the fundamental (ss_cold). The quiescent current at ss_cold and ss_hot is 0.580 and
-1.395 of its tt value. The output range is that of the inverting gain -2 with INP at 0.45 V:
+Three of the variant's own rows are not: THD into 2 kohm (-60.54 dB against -63 dB, 3 dB
+inside its row), the gain into 10 kohm (62.53 dB against 63 dB) and the UGB with 2 kohm (10.06
+MHz against 11 MHz); each stands in signoff/pending (design failures, sections 32, 33 and 40).
+The THD rerun at half the step and a tenth of reltol moves the harmonics by -134.5 dB at worst
+against the fundamental (ss_cold). The quiescent current at ss_cold and ss_hot is 0.576 and
+1.419 of its tt value. The output range is that of the inverting gain -2 with INP at 0.45 V:
 OUT within 1 % of its line. The drive rows hold OUT at 0.3 V from a rail with the inputs
 overdriven by 100 mV. The EN-low rows are the larger of two followers at INP 0.2 V and 0.6 V. A
-planted slip in the floating control (MABn's gate on the midpoint of the VBN stack) cuts the
-current sourced to 0.03 to 0.10 mA and is caught by the row drive_source.
+planted slip in the floating control (MABn's gate on the midpoint of the VBN stack) leaves X
+50 mV under D1 at tt and is caught by the row d1_balance.
+
+On the extracted macro itself (shrike_amp_ab.toml, its reference and core in one extraction)
+THD into 2 kohm at gain 2 is -64.04 dB at tt, -60.57 dB at ss_cold and -60.54 dB at ff_hot.
 
 At the thirteen crossings of shrike_cross.toml (shrike_ab_cross.toml) the follower with 2 pF
-crosses over at 11.06 MHz at worst with 66.1 deg of phase margin at worst, and gives its figures
-at fs, 125 C, 1.62 V with res and cap low too (17.6 MHz, 68.0 deg, the gain-2 output at INP
-0.15 V within 0.70 % of 0.3 V). R_Z (gm6 + gm7) stays within 7.6 % of its aim, the 10 kohm gain
-is 60.66 dB at worst, VBP 0.243 V (0.163 V over MNV's Vds,sat, both 10 % over their rows), P -
-X 0.261 V, drive 2.52 mA sourced and 3.86 mA sunk, and EN low 0.057 uA and 0.0035 mV. The heavy-
-load UGB is 9.67 MHz at ff, 125 C, 1.62 V and 9.75 MHz at fs, -40 C, 1.62 V, both with res and
-cap high, under the row's 10 MHz (see Known limits); its PM is 73.5 deg at worst.
+crosses over at 10.65 MHz at worst with 68.2 deg of phase margin at worst, the 10 kohm gain is
+60.64 dB at worst, drive 2.52 mA sourced and 3.86 mA sunk, and EN low 0.054 uA and 0.0006 mV.
+On the schematic core (shrike_ab_margins.toml) R_Z (gm6 + gm7) stays within 7.8 % of its aim,
+VBP is 0.248 V at worst (0.170 V over MNV's Vds,sat, both 10 % over their rows) and P - X
+0.261 V. The heavy-load UGB is under the row's 10 MHz at three crossings, 9.38 MHz at ff, 125 C,
+1.62 V with res and cap high at worst (see Known limits); its PM is 74.3 deg at worst.
+
+Layout of the variant
+~~~~~~~~~~~~~~~~~~~~~
+
+``layout/shrike_core_ab.py`` draws the core in one column of rows: the switches with the NMOS
+loop's stack (MABn beside MBN2), M6 in one row of 42 equal fingers with M6c and MCS continuing
+its diffusion and M6r at its end, the mirror interdigitated and the current sinks over the
+substrate; the pair in common centroid, the current sources with the replica's mirror, and M7 in
+two rows of 24 fingers with M7S at their ends in the n-well; MBP1 and the pull-ups on top, and
+MBP2 beside MABp in n-wells of their own sources above them. The pair, the mirror, M6 and M7 have
+end dummies. Mz and Mzr sit in isolated p-wells tied to their sources, beside the pair. The
+spines run over the rows on the left. CP lies over the substrate rows and Cc over the output
+rows, both MIM on met3 and met4, whose wiring stays in met2 and below.
+``layout/shrike_amp_ab.py`` places the reference under the core as shrike_amp does, with the
+same met3 pins, and ``make gds`` writes its LEF abstract (build/lef/shrike_amp_ab.lef).
+
+==============  ==========  ===========  ========================
+cell            area (um2)  wiring (fF)  drawn by
+==============  ==========  ===========  ========================
+shrike_core_ab  8826        1832         layout/shrike_core_ab.py
+shrike_amp_ab   11770       2040         layout/shrike_amp_ab.py
+==============  ==========  ===========  ========================
+
+shrike_amp_ab measures 63.23 by 186.16 um. Both cells pass KLayout's and Magic's DRC, netgen's
+LVS and Magic's antenna check (no violation). A planted slip in the drawing script (MABn's
+drain on VBN) is caught by lvs. The pins, um from the lower left corner:
+
+=====  ============
+pin    centre
+=====  ============
+VDD    6.72, 107.63
+VSS    2.19, 69.36
+EN     17.23, 116.89
+INP    3.29, 97.23
+INN    22.59, 102.43
+OUT    10.02, 101.43
+=====  ============
+
+.. image:: shrike_amp_ab_layout.png
+   :alt: layout of shrike_amp_ab with its pins
+
+.. image:: shrike_core_ab_layout.png
+   :alt: layout of shrike_core_ab
+
+What the extraction moved
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row's worst figure on the schematic core with its estimated wire loads (the CI run of
+commit 4ead916) and on the extracted core (commit d51f862). The drawn core runs about 5 % less
+current through each of its one-finger devices than the schematic's nf devices at the same bias,
+which took 10 uA off the supply and 0.8 dB off THD at ss_cold; MBN1 at 2.85 um in place of 3.1
+restored both (design failures, sections 39 and 40), and the extracted column carries that
+change. The phase margin rose with the estimated wire loads gone: the schematic core without
+them gives 69.04 deg at ss_hot (``make baseline VARIANT=ab`` on commit d51f862) against 66.26 deg
+with them. The settling time fell from 202.7 to 133.7 ns at worst; what moved it was not
+separated.
+
+.. include:: ab_extraction.rst
 
 Into resistive loads, beside the class-A macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -491,10 +552,11 @@ Known limits
 - Density rules are not run: the macro is not a finished tile, and the chip's fill covers it.
 - The route between the macro and the divider (FB to INN and OUT to R1) is the user's and lies in
   neither extraction; the benches carry it as 32 fF on FB and 20 fF on OUT.
-- shrike_amp_ab is not drawn; its figures are of its schematic core with estimated wire loads.
-- shrike_amp_ab with 2 kohm and 2 pF crosses over at 9.67 MHz at ff, 125 C, 1.62 V and 9.75 MHz
-  at fs, -40 C, 1.62 V (res and cap high), under its 10 MHz row; a smaller Cc would meet it but
-  widens the phase-margin spread with 2 pF past 8 deg (signoff/pending; design failures,
-  section 32).
-- shrike_amp_ab's THD into 2 kohm is 0.67 dB inside the -60 dB row at ff_hot and ss_cold, and its
-  gain into 10 kohm 2.4 dB above the 60 dB row at ff_hot.
+- shrike_amp_ab with 2 kohm and 2 pF crosses over at 9.38 MHz at ff, 125 C, 1.62 V, 9.48 MHz at
+  fs, -40 C, 1.62 V and 9.78 MHz at ss, 125 C, 1.62 V, each with res and cap high, under its
+  10 MHz row; a smaller Cc would meet it but widens the phase-margin spread with 2 pF past 8 deg
+  (signoff/pending; design failures, sections 32 and 42).
+- shrike_amp_ab's THD into 2 kohm is 0.54 dB inside the -60 dB row at ff_hot and 0.57 dB at
+  ss_cold, and its gain into 10 kohm 2.5 dB above the 60 dB row at ff_hot.
+- The headroom and tracking rows of shrike_amp_ab are of its schematic core, since their benches
+  read devices by name.

@@ -625,3 +625,71 @@ drive_source, not by pm (design failures, section 35), and B3 is mended (section
        slew, offset, settling and supply met 10 % inside their rows; thd_10pct (-60.67 dB),
        gain_10k_10pct (62.37 dB) and ugb_heavy_10pct (10.35 MHz) missed and pending, as is
        x_ugb_heavy at two crossings (9.67 MHz), each with three recorded attempts.
+
+Review of revision 3: the variant drawn
+---------------------------------------
+
+shrike_amp_ab with its core drawn by layout/shrike_core_ab.py and extracted. The runs named here
+are ``signoff run`` of signoff/shrike_ab.toml (SIGNOFF PASS), shrike_ab_cross.toml (SIGNOFF OPEN
+on x_ugb_heavy), shrike_ab_margins.toml, shrike_core_ab.toml and shrike_amp_ab.toml (each SIGNOFF
+PASS) on commit d51f862, and ``make baseline VARIANT=ab`` on the same commit. The items E1 to E6
+were found while drawing the core; T4 is the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - T4
+     - A schematic change after the variant is drawn reopens Mz and the layout.
+     - medium
+     - The drawing settled Cc and Mz as the tracking revision left them. The one change after
+       extraction, MBN1 from 3.1 to 2.85 um (E1), moves neither, and the script redraws it.
+     - rz_tracking and x_rz_tracking of shrike_ab_margins.toml: 6.2 % and 7.8 % of the aim at
+       worst. pm of shrike_ab.toml: 68.24 to 75.17 deg, spread 6.93 deg.
+   * - E1
+     - The extracted one-finger devices conduct about 5 % less than the schematic's nf devices
+       at the same bias, so I_q fell: 240.7 uA of supply at tt and THD -59.85 dB at ss_cold.
+     - high
+     - MBN1 2.85/0.8, where THD at ss_cold and ff_hot meet on the extracted core; the schematic's
+       nf of M5, MPB and M10 follows the drawn fingers (design failures, section 40).
+     - supply_current 250.4 uA (supply_current_10pct met) and thd -60.54 dB at worst (met)
+       of shrike_ab.toml; macro_thd of shrike_amp_ab.toml -60.54 dB at worst.
+   * - E2
+     - MABn drawn in two 2 um fingers lost the narrow-width lift that its loop counts on: THD
+       -58.71 dB at ss_cold.
+     - high
+     - MABn drawn as one 4 um finger, as in the schematic (design failures, section 39).
+     - thd of shrike_ab.toml, as for E1.
+   * - E3
+     - The main n-well covered the isolated p-wells of Mz and Mzr, tying X and R to VDD.
+     - high
+     - The main well is cut around the block and joins its ring (design failures, section 36).
+     - lvs of shrike_core_ab.toml and shrike_amp_ab.toml, passed. The planted fault
+       layout_ab_control_drain (MABn's drain on VBN in the script) is caught by lvs.
+   * - E4
+     - Tap strips only under the spine band left diffusion more than 15 um from a tap (LU.2,
+       LU.3).
+     - medium
+     - Tap strips across the rows and one more p-tap (design failures, section 38).
+     - drc of shrike_core_ab.toml and shrike_amp_ab.toml (KLayout and Magic), passed.
+   * - E5
+     - The planted fault ab_mabn_gate, a patch of the schematic, no longer reached the rows that
+       simulate the extracted core.
+     - medium
+     - The fault runs in shrike_ab_margins.toml, on the schematic core (design failures, section
+       41).
+     - Faults check of shrike_ab_margins.toml: d1_balance fails with X 50 mV under D1 at tt.
+   * - E6
+     - The variant's margins after extraction: THD 0.54 dB inside its row, the UGB with 2 kohm
+       under 10 MHz at three crossings.
+     - medium
+     - None kept: five attempts on the extracted core (design failures, section 40) move THD at
+       ss_cold and ff_hot against each other or cost supply or PM spread.
+     - thd_10pct (-60.54 dB), gain_10k_10pct (62.53 dB) and ugb_heavy_10pct (10.06 MHz) of
+       shrike_ab.toml missed and pending; x_ugb_heavy of shrike_ab_cross.toml 9.38 MHz at worst,
+       pending. Antenna: ``make antenna``, 0 violations on shrike_core_ab and shrike_amp_ab.

@@ -28,6 +28,8 @@ product's gain-2 divider.
 | core | shrike_core | layout/shrike_core.py | 7163 um2 | pair in common centroid, mirror interdigitated, dummies, Mz and Mzr in isolated p-wells, Cc over the current sources |
 | divider | shrike_fb | layout/shrike_fb.py | 333 um2 | four equal segments, R1 outside and R2 inside (ABBA), end dummies |
 | macro | shrike_amp | layout/shrike_amp.py | 10712 um2 | the reference under the core, pins VDD, VSS, EN, INP, INN and OUT on met3 |
+| class-AB core | shrike_core_ab | layout/shrike_core_ab.py | 8826 um2 | pair in common centroid, mirror interdigitated, M6 and M7 in rows of equal fingers, dummies, MABn beside MBN2 and MABp beside MBP2 (each in the n-well of its source), the replica's copies beside M6, Mz and Mzr in isolated p-wells, Cc and CP over the devices |
+| class-AB macro | shrike_amp_ab | layout/shrike_amp_ab.py | 11770 um2 | the reference under the class-AB core, shrike_amp's pins |
 
 ![layout of shrike_amp](doc/shrike_amp_layout.png)
 
@@ -96,9 +98,12 @@ cell and on the macro. The CI run on commit 3f31c46:
 | shrike_core.toml | core_gain, at least 66 dB | 72.99 dB at worst | SIGNOFF PASS |
 | shrike_fb.toml | FB/OUT within 0.75 % of 0.5, every one of 100 samples at three corners, rc | 0.533 % at worst | SIGNOFF PASS |
 | shrike_amp.toml | gain-2 settling of the extracted macro, at most 500 ns | 148.9 ns at worst | SIGNOFF PASS |
+| shrike_core_ab.toml | core_gain of the class-AB core, at least 66 dB | 73.10 dB at worst | SIGNOFF PASS |
+| shrike_amp_ab.toml | THD into 2 kohm at gain 2 of the extracted class-AB macro, at most -60 dB | -60.54 dB at worst (ff_hot) | SIGNOFF PASS |
 
-Each of the reference and the core carries a planted layout fault that lvs catches. Antenna:
-0 violations on each of the four cells.
+The last two rows are from their runs on commit d51f862. Each of the reference, the core and the
+class-AB core carries a planted layout fault that lvs catches. Antenna: 0 violations on each of
+the six cells.
 
 Two more configurations hold the project's own margins. shrike_margins.toml keeps the blocks
 on their schematics, because its headroom bench reads each device's Vds - Vdsat by name, and
@@ -118,66 +123,82 @@ second stage (cells/shrike_stage2_ab.spice) and a replica (cells/shrike_replica_
 sinks and M7 sources, a floating control MABn || MABp between their gates holds their quiescent
 current, set by two translinear loops from I_B, and Cc with the replica-driven Mz compensates as
 in class A. The replica copies M6's current into a stack at M6's density, so that R_Z (gm6 +
-gm7) stays within 6.1 % of its aim at the five corners and 7.6 % at the thirteen crossings. It
-is designed and signed off on its schematic; it is not drawn yet, and its core carries estimated
-wire loads. signoff/shrike_ab.toml holds the specification's rows with 2 pF, so that the variant
-is a drop-in, its own rows into 2 kohm and 10 kohm, its drive, its quiescent current, EN low,
-the control's headroom and the replica's tracking, the phase-margin spread with 2 pF as a goal
-(at most 8 deg), and each row 10 % inside its limit as a stretch row;
-signoff/shrike_ab_cross.toml runs its short benches at the thirteen crossings.
+gm7) stays within 6.2 % of its aim at the five corners and 7.8 % at the thirteen crossings. Its
+core is drawn (layout/shrike_core_ab.py) and every row of signoff/shrike_ab.toml simulates the
+extracted reference, core and divider: the specification's rows with 2 pF, so that the variant
+is a drop-in, its own rows into 2 kohm and 10 kohm, its drive and EN low, the phase-margin
+spread with 2 pF as a goal (at most 8 deg), and each row 10 % inside its limit as a stretch row.
+signoff/shrike_ab_cross.toml runs its short benches on the extracted blocks at the thirteen
+crossings. signoff/shrike_ab_margins.toml keeps the core on its schematic, because its headroom
+and tracking benches read devices by name, and judges the quiescent current, the control's
+headroom, the replica's tracking and the balance of X on D1 at the five corners and the
+crossings.
 
-The table comes from `signoff run signoff/shrike_ab.toml` on commit 9d2544d, written here by
-`python3 -m shrike.results --run build/signoff/shrike_ab --config signoff/shrike_ab.toml --core
-shrike_core_ab --mark shrike_ab --readme README.md`. Its verdict is SIGNOFF PASS, with the
-planted fault ab_mabn_gate caught; the phase-margin spread is 7.98 deg (pm_spread_deg), and the
-quiescent current at ss_cold and ss_hot is 0.580 and 1.395 of its tt value (goals iq_low_ratio
-and iq_high_ratio, 0.5 to 2). Three stretch rows miss their targets and stand in
-signoff/pending: THD into 2 kohm, the gain into 10 kohm and the UGB with 2 kohm.
+The tables come from `signoff run` of signoff/shrike_ab.toml and signoff/shrike_ab_margins.toml
+on commit d51f862, written here by `python3 -m shrike.results --run build/signoff/shrike_ab
+--config signoff/shrike_ab.toml --core shrike_core_ab --mark shrike_ab --readme README.md` and
+the same with shrike_ab_margins. Both verdicts are SIGNOFF PASS; the phase-margin spread is 6.93
+deg (pm_spread_deg), the quiescent current at ss_cold and ss_hot is 0.576 and 1.419 of its tt
+value (goals iq_low_ratio and iq_high_ratio, 0.5 to 2), and the planted fault ab_mabn_gate is
+caught by d1_balance. Three stretch rows miss their targets and stand in signoff/pending: THD
+into 2 kohm, the gain into 10 kohm and the UGB with 2 kohm. doc/datasheet.rst compares each row
+on the schematic core and on the extracted core.
 
 <!-- results shrike_ab: generated by python3 -m shrike.results; do not edit by hand -->
 | row | limit | tt | worst (where) | status | reference | core | divider |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 66 dB | 75.602 | 72.852 (ff_hot) | met on the schematic | extracted | schematic | extracted |
-| ugb | at least 10 MHz | 15.38 | 11.805 (ss_cold) | met on the schematic | extracted | schematic | extracted |
-| pm | at least 55 deg | 70.914 | 66.263 (ss_hot) | met on the schematic | extracted | schematic | extracted |
-| pm_top | at most 180 deg | 70.914 | 74.244 (ff_hot) | met on the schematic (stretch) | extracted | schematic | extracted |
-| slew_rise | at least 5 V/us | 14.253 | 9.0324 (ss_cold) | met on the schematic | extracted | schematic | extracted |
-| slew_fall | at least 5 V/us | 13.199 | 8.1783 (ss_cold) | met on the schematic | extracted | schematic | extracted |
-| offset_sigma | at most 3 mV | 1.8662 | 1.8719 (ss_cold, sigma of 100 samples) | met on the schematic | extracted | schematic | extracted |
-| settling | at most 500 ns | 165.19 | 202.65 (ss_cold) | met on the schematic | extracted | schematic | extracted |
-| supply_current | at most 280 uA | 250.45 | 250.45 (tt) | met on the schematic | extracted | schematic | extracted |
-| startup | at least 1 uA | 10.004 | 6.5063 (ss_cold) | met on the schematic | extracted | schematic | extracted |
-| ugb_heavy | at least 10 MHz | 13.718 | 10.355 (ss_cold) | met on the schematic | extracted | schematic | extracted |
-| pm_heavy | at least 55 deg | 77.185 | 73.408 (ff_cold) | met on the schematic | extracted | schematic | extracted |
-| thd | at most -60 dB | -64.137 | -60.666 (ff_hot rl=2k) | met on the schematic | extracted | schematic | extracted |
-| thd_accuracy | at most -80 dB | -142.27 | -134.66 (ss_cold rl=2k) | met on the schematic | extracted | schematic | extracted |
-| gain_10k | at least 60 dB | 64.8 | 62.371 (ff_hot) | met on the schematic | extracted | schematic | extracted |
-| out_low | at most 0.25 V | 0.07442 | 0.092116 (ff_hot) | met on the schematic | extracted | schematic | extracted |
-| out_top_gap | at most 0.25 V | 0.009255 | 0.013705 (ss_hot) | met on the schematic | extracted | schematic | extracted |
-| drive_source | at least 0.5 mA | 3.8796 | 2.6152 (ss_hot) | met on the schematic | extracted | schematic | extracted |
-| drive_sink | at least 0.5 mA | 10.508 | 5.8521 (ff_hot) | met on the schematic | extracted | schematic | extracted |
-| iq_tt | at least 1 uA | 146.55 | 146.55 (tt) | met on the schematic | extracted | schematic | extracted |
-| iq_least | at least 1 uA | 146.55 | 85.005 (ss_cold) | met on the schematic | extracted | schematic | extracted |
-| iq_most | at most 10000 uA | 146.55 | 204.43 (ss_hot) | met on the schematic | extracted | schematic | extracted |
-| idd_off | at most 1 uA | 0.00064553 | 0.024816 (ff_hot) | met on the schematic | extracted | schematic | extracted |
-| out_off | at most 50 mV | 0.00027408 | 0.003501 (ss_hot) | met on the schematic | extracted | schematic | extracted |
-| vbp | at least 0.2 V | 0.90175 | 0.34989 (ss_cold) | met on the schematic | extracted | schematic | extracted |
-| vbp_margin | at least 0.1 V | 0.77888 | 0.27013 (ss_cold) | met on the schematic | extracted | schematic | extracted |
-| p_x | at least 0.2 V | 0.68302 | 0.30016 (ss_cold) | met on the schematic | extracted | schematic | extracted |
-| rz_tracking | at most 10 % | 1.5585 | 6.074 (ff_cold) | met on the schematic | extracted | schematic | extracted |
-| d1_balance | at least -5, at most 5 mV | -3.9322 | -3.9322 (tt) | met on the schematic | extracted | schematic | extracted |
-| dc_gain_10pct | at least 72.6 dB | 75.602 | 72.852 (ff_hot) | met on the schematic (stretch) | extracted | schematic | extracted |
-| ugb_10pct | at least 11 MHz | 15.38 | 11.805 (ss_cold) | met on the schematic (stretch) | extracted | schematic | extracted |
-| pm_10pct | at least 60.5 deg | 70.914 | 66.263 (ss_hot) | met on the schematic (stretch) | extracted | schematic | extracted |
-| slew_rise_10pct | at least 5.5 V/us | 14.253 | 9.0324 (ss_cold) | met on the schematic (stretch) | extracted | schematic | extracted |
-| slew_fall_10pct | at least 5.5 V/us | 13.199 | 8.1783 (ss_cold) | met on the schematic (stretch) | extracted | schematic | extracted |
-| offset_sigma_10pct | at most 2.7 mV | 1.8662 | 1.8719 (ss_cold, sigma of 100 samples) | met on the schematic (stretch) | extracted | schematic | extracted |
-| settling_10pct | at most 450 ns | 165.19 | 202.65 (ss_cold) | met on the schematic (stretch) | extracted | schematic | extracted |
-| supply_current_10pct | at most 252 uA | 250.45 | 250.45 (tt) | met on the schematic (stretch) | extracted | schematic | extracted |
-| thd_10pct | at most -63 dB | -64.137 | -60.666 (ff_hot rl=2k) | missed on the schematic (stretch) | extracted | schematic | extracted |
-| gain_10k_10pct | at least 63 dB | 64.8 | 62.371 (ff_hot) | missed on the schematic (stretch) | extracted | schematic | extracted |
-| ugb_heavy_10pct | at least 11 MHz | 13.718 | 10.355 (ss_cold) | missed on the schematic (stretch) | extracted | schematic | extracted |
+| dc_gain | at least 66 dB | 75.967 | 73.098 (ff_hot) | met | extracted | extracted | extracted |
+| ugb | at least 10 MHz | 14.69 | 11.341 (ss_cold) | met | extracted | extracted | extracted |
+| pm | at least 55 deg | 72.275 | 68.243 (ss_hot) | met | extracted | extracted | extracted |
+| pm_top | at most 180 deg | 72.275 | 75.169 (ff_hot) | met (stretch) | extracted | extracted | extracted |
+| slew_rise | at least 5 V/us | 13.463 | 8.4818 (ss_cold) | met | extracted | extracted | extracted |
+| slew_fall | at least 5 V/us | 13.178 | 8.1671 (ss_cold) | met | extracted | extracted | extracted |
+| offset_sigma | at most 3 mV | 1.6516 | 1.6578 (ss_cold, sigma of 100 samples) | met | extracted | extracted | extracted |
+| settling | at most 500 ns | 113.94 | 133.72 (ff_hot) | met | extracted | extracted | extracted |
+| supply_current | at most 280 uA | 250.38 | 250.38 (tt) | met | extracted | extracted | extracted |
+| startup | at least 1 uA | 10.005 | 6.5075 (ss_cold) | met | extracted | extracted | extracted |
+| ugb_heavy | at least 10 MHz | 13.223 | 10.058 (ss_cold) | met | extracted | extracted | extracted |
+| pm_heavy | at least 55 deg | 77.845 | 74.228 (ff_cold) | met | extracted | extracted | extracted |
+| thd | at most -60 dB | -64.045 | -60.535 (ff_hot rl=2k) | met | extracted | extracted | extracted |
+| thd_accuracy | at most -80 dB | -141.19 | -134.54 (ss_cold rl=2k) | met | extracted | extracted | extracted |
+| gain_10k | at least 60 dB | 65.017 | 62.533 (ff_hot) | met | extracted | extracted | extracted |
+| out_low | at most 0.25 V | 0.074793 | 0.092377 (ff_hot) | met | extracted | extracted | extracted |
+| out_top_gap | at most 0.25 V | 0.009266 | 0.013743 (ss_hot) | met | extracted | extracted | extracted |
+| drive_source | at least 0.5 mA | 3.8792 | 2.613 (ss_hot) | met | extracted | extracted | extracted |
+| drive_sink | at least 0.5 mA | 10.539 | 5.8715 (ff_hot) | met | extracted | extracted | extracted |
+| idd_off | at most 1 uA | 0.00098931 | 0.021111 (ff_hot) | met | extracted | extracted | extracted |
+| out_off | at most 50 mV | 0.00033527 | 0.00033527 (tt) | met | extracted | extracted | extracted |
+| dc_gain_10pct | at least 72.6 dB | 75.967 | 73.098 (ff_hot) | met (stretch) | extracted | extracted | extracted |
+| ugb_10pct | at least 11 MHz | 14.69 | 11.341 (ss_cold) | met (stretch) | extracted | extracted | extracted |
+| pm_10pct | at least 60.5 deg | 72.275 | 68.243 (ss_hot) | met (stretch) | extracted | extracted | extracted |
+| slew_rise_10pct | at least 5.5 V/us | 13.463 | 8.4818 (ss_cold) | met (stretch) | extracted | extracted | extracted |
+| slew_fall_10pct | at least 5.5 V/us | 13.178 | 8.1671 (ss_cold) | met (stretch) | extracted | extracted | extracted |
+| offset_sigma_10pct | at most 2.7 mV | 1.6516 | 1.6578 (ss_cold, sigma of 100 samples) | met (stretch) | extracted | extracted | extracted |
+| settling_10pct | at most 450 ns | 113.94 | 133.72 (ff_hot) | met (stretch) | extracted | extracted | extracted |
+| supply_current_10pct | at most 252 uA | 250.38 | 250.38 (tt) | met (stretch) | extracted | extracted | extracted |
+| thd_10pct | at most -63 dB | -64.045 | -60.535 (ff_hot rl=2k) | missed (stretch) | extracted | extracted | extracted |
+| gain_10k_10pct | at least 63 dB | 65.017 | 62.533 (ff_hot) | missed (stretch) | extracted | extracted | extracted |
+| ugb_heavy_10pct | at least 11 MHz | 13.223 | 10.058 (ss_cold) | missed (stretch) | extracted | extracted | extracted |
 <!-- end of results shrike_ab -->
+
+<!-- results shrike_ab_margins: generated by python3 -m shrike.results; do not edit by hand -->
+| row | limit | tt | worst (where) | status | reference | core | divider |
+|---|---|---|---|---|---|---|---|
+| iq_tt | at least 1 uA | 146.2 | 146.2 (tt) | met on the schematic | extracted | schematic | extracted |
+| iq_least | at least 1 uA | 146.2 | 84.168 (ss_cold) | met on the schematic | extracted | schematic | extracted |
+| iq_most | at most 10000 uA | 146.2 | 207.52 (ss_hot) | met on the schematic | extracted | schematic | extracted |
+| vbp | at least 0.2 V | 0.90621 | 0.35461 (ss_cold) | met on the schematic | extracted | schematic | extracted |
+| vbp_margin | at least 0.1 V | 0.78517 | 0.27632 (ss_cold) | met on the schematic | extracted | schematic | extracted |
+| p_x | at least 0.2 V | 0.68288 | 0.30079 (ss_cold) | met on the schematic | extracted | schematic | extracted |
+| rz_tracking | at most 10 % | 1.598 | 6.1815 (ff_cold) | met on the schematic | extracted | schematic | extracted |
+| d1_balance | at least -5, at most 5 mV | -4.6009 | -4.6009 (tt) | met on the schematic | extracted | schematic | extracted |
+| x_vbp | at least 0.2 V |  | 0.24765 (x_sf_cold_hi_162) | met on the schematic | extracted | schematic | extracted |
+| x_vbp_margin | at least 0.1 V |  | 0.16954 (x_sf_cold_hi_162) | met on the schematic | extracted | schematic | extracted |
+| x_p_x | at least 0.2 V |  | 0.26123 (x_ss_cold_lo) | met on the schematic | extracted | schematic | extracted |
+| x_rz_tracking | at most 10 % |  | 7.7662 (x_ff_cold_hi_198) | met on the schematic | extracted | schematic | extracted |
+| x_vbp_10pct | at least 0.22 V |  | 0.24765 (x_sf_cold_hi_162) | met on the schematic (stretch) | extracted | schematic | extracted |
+| x_vbp_margin_10pct | at least 0.11 V |  | 0.16954 (x_sf_cold_hi_162) | met on the schematic (stretch) | extracted | schematic | extracted |
+<!-- end of results shrike_ab_margins -->
 
 Into 2 kohm at gain 2 (0.6 V pp at 10 kHz) the class-A macro gives -28.0 dB of THD at tt and
 -11.2 dB at ss_cold, its output clipped; the variant gives -64.1 and -60.7 dB (`make
@@ -234,8 +255,8 @@ signed off.
 |---|---|
 | cells/ | one block a file, hand-written SPICE: shrike_bias (reference), shrike_pair, shrike_stage2, shrike_replica, shrike_core, shrike_fb (gain-2 divider), shrike_amp (the macro); shrike_stage2_fixed, the fixed-gate second stage of make baseline's copy; shrike_pair_ab, shrike_stage2_ab, shrike_replica_ab, shrike_core_ab and shrike_amp_ab, the class-AB variant; shrike_stage2_ab_fixed, its fixed-gate copy |
 | benches/ | plain ngspice decks: ac, loop, slew, step, offset, supply, startup, noise, psrr, cmrr, out_range, wakeup, headroom, core_ac (the core alone), model (the model's block simulations), thd and drive (both macros into loads); benches/ab/: the variant's decks, the class-A ones copied by make_ab.py and its own (loop_hl, ac_10k, out_range_inv, headroom, disable, tracking) |
-| layout/ | draw.py (the drawing steps and the assembly of a reference and a core), one klayout.db script a drawn cell (shrike_bias, shrike_core, shrike_fb), and shrike_amp.py and shrike_amp_ab.py, which assemble the two macros |
+| layout/ | draw.py (the drawing steps and the assembly of a reference and a core), one klayout.db script a drawn cell (shrike_bias, shrike_core, shrike_core_ab, shrike_fb), and shrike_amp.py and shrike_amp_ab.py, which assemble the two macros |
 | shrike/ | Python: extract (phase margin and settling extractors, the benches' post scripts), model (the model, its bench and `make model`), corners and sim (`make sim`), baseline, grid, results (the tables above), lef (the LEF abstracts), antenna (`make antenna`), distortion (THD by correlation over whole periods) |
 | tests/ | pytest; tests/cases: the planted faults that signoff's faults check applies to a copy |
-| signoff/ | shrike.toml (every row, every block extracted), shrike_bias.toml, shrike_core.toml, shrike_fb.toml, shrike_amp.toml and shrike_amp_ab.toml (drc, lvs, pex and a row of each drawn cell), shrike_margins.toml and shrike_cross.toml (margins and crossings), shrike_ab.toml and shrike_ab_cross.toml (the class-AB variant), shrike.limits.toml (the specification's locked limits), pending |
-| doc/ | datasheet.rst, design_review.rst (each design-review finding, its failing case and the test that covers it), failures.md, plots.py and the plots it makes, ab_load.py with ab_compare.toml and what it makes (ab_load.rst, thd_load.png), the layouts' pictures, attempts/ (records of attempts on rows that stay unmet) |
+| signoff/ | shrike.toml (every row, every block extracted), shrike_bias.toml, shrike_core.toml, shrike_fb.toml, shrike_amp.toml, shrike_core_ab.toml and shrike_amp_ab.toml (drc, lvs, pex and a row of each drawn cell), shrike_margins.toml and shrike_cross.toml (margins and crossings), shrike_ab.toml, shrike_ab_cross.toml and shrike_ab_margins.toml (the class-AB variant), shrike.limits.toml (the specification's locked limits), pending |
+| doc/ | datasheet.rst, design_review.rst (each design-review finding, its failing case and the test that covers it), failures.md, plots.py and the plots it makes, ab_load.py with ab_compare.toml and what it makes (ab_load.rst, thd_load.png), ab_extraction.py and the table it makes (ab_extraction.rst), the layouts' pictures, attempts/ (records of attempts on rows that stay unmet) |

@@ -518,3 +518,89 @@ Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the
 - Fix: the fault is aimed at row drive_source. MABn, its gate a Vgs low, cannot pull P down, and
   the current sourced at VDD - 0.3 V falls to 0.03 to 0.10 mA against 0.5 mA (faults check of the
   run of signoff/shrike_ab.toml on commit 9d2544d).
+
+## 36. The drawn core's n-well covered the isolated p-wells
+
+- Seen: the first extraction of shrike_core_ab put X and R on VDD (lvs: M6's gate and M4's
+  drains on the VDD net).
+- Cause: the n-well of the pmos rows was one rectangle to the right end of the output rows, and
+  so covered the block of Mz and Mzr beside the pair and the current sources. Their p-well holes
+  became n-well, and their taps tied the bodies X and R to VDD.
+- Fix: the main n-well is drawn as a region with the block cut out. It still overlaps the
+  block's n-well ring by 0.2 um, so the two join, since Magic wants 4.5 um between a deep n-well
+  and any other n-well.
+
+## 37. M6C's gate on a second bar
+
+- Seen: lvs found one nfet_01v8_lvt gate alone on a net at the right end of the second-stage row.
+- Cause: M6C was an island of its own past M6's end dummy. Its gate X formed a second X bar, and
+  the drawing step that takes a bar to its spine wires only a net's first bar.
+- Fix: M6C and MCS continue M6's diffusion, so M6C is M6's 43rd finger and shares its gate bar.
+  The end dummy follows them.
+
+## 38. Latch-up spacing in the drawn core
+
+- Seen: Magic's drc found 97 places of n-diffusion more than 15 um from a p-tap (LU.2) and 39 of
+  p-diffusion more than 15 um from an n-tap (LU.3).
+- Cause: the tap strips spanned only the spine band on the left, so the right half of the long
+  rows lay beyond 15 um of any tap. The second stage, the mirror and the sinks shared two p-tap
+  strips 40 um apart, and the replica's 10 um mirror sat alone above the last n-tap.
+- Fix: tap strips across the rows (short of the isolated block), a p-tap between the second
+  stage and the mirror, and MPA and MPZ moved into the first current-source row.
+
+## 39. MABn drawn in two fingers lost its narrow-width lift
+
+- Seen: THD into 2 kohm on the extracted macro at ss_cold was -58.71 dB against the row's -60,
+  and -60.69 dB on the schematic (`signoff sim` of shrike_ab.toml's thd bench at tt, ss_cold and
+  ff_hot).
+- Cause: MABn (4/1) was drawn as two 2 um fingers, the width of MBN2. The NMOS loop counts on
+  MABn being wider than MBN2, whose narrow-width threshold lifts I_q at ss_cold. At
+  ss and -40 C one nfet_01v8_lvt of 4/1 conducts 1.30 uA and two of 2/1 1.10 uA at the same bias
+  (a probe deck on the kit's models).
+- Fix: MABn is drawn as one 4 um finger, as in the schematic. THD at ss_cold became -59.85 dB.
+
+## 40. The extracted fingers conduct less than the schematic's nf devices
+
+- Seen: with every device drawn as in the schematic, the extracted variant drew 240.7 uA at tt
+  against 250.4 uA on the schematic, and THD into 2 kohm at ss_cold stayed at -59.85 dB, under
+  the row (`signoff run` of shrike_ab.toml on the extracted core).
+- Cause: Magic extracts each finger as a device of its own. The models give a 210/0.8 device
+  with nf = 42 75.7 uA, and 42 devices of 5/0.8 71.6 uA at the same bias (5.4 % less, ss and
+  -40 C). M6 then needs more Vgs for its current, and the translinear loops settle at a lower
+  I_q.
+- Fix: MBN1 from 3.1 to 2.85 um, where THD at ss_cold and ff_hot meet on the extracted core
+  (-60.57 and -60.54 dB) at 250.4 uA. The nf of M5, MPB and M10 in the schematic now follows
+  their drawn 10 um fingers.
+- Attempts towards the -63 dB target, each a trial copy of the extracted core with the one change
+  named, `signoff sim` of thd (and supply or loop) at the corners named:
+  1. MBN1 from 2.5 to 3.1 um: THD at ss_cold from -61.86 to -59.85 dB as ff_hot goes from
+     -60.06 to -60.96 dB. They meet near 2.85 um.
+  2. MBP1 at 4 to 6 um, with MBN1 at 3.0 to 3.3 um: at best -60.51 dB at ss_cold and -60.95 dB
+     at ff_hot, at 255.5 uA, over the 252 uA target.
+  3. MBN2 at 1.6 um, a stronger narrow-width lift: -62.04 dB at ss_cold but -60.05 dB at ff_hot,
+     at 268.9 uA. With MBN1 at 2.9 um as well, -62.79 and -59.81 dB at 278.9 uA.
+  4. X against D1, the mirror's fingers at 2.8 and 3.0 um or M6's at 4.8 and 5.2 um: 0.4 dB at
+     most, and M6's 5.2 um fingers at 254.2 uA.
+  5. The pair at 78/1.95 (W/L 40, as now): -61.14 dB at ss_cold and -61.71 dB at ff_hot, but the
+     phase-margin spread with 2 pF 7.85 deg against its goal of 8 (the loop bench at the five
+     corners). Not kept, since it leaves the spread 0.15 deg of margin for 0.6 dB of THD.
+- The target thd_10pct stays in signoff/pending at -60.54 dB.
+
+## 41. The variant's planted fault no longer reached its rows
+
+- Seen: the faults check of shrike_ab.toml on the extracted core: no item of drive_source went
+  from pass to fail under ab_mabn_gate.
+- Cause: the fault patches cells/shrike_stage2_ab.spice, and shrike_ab.toml now simulates the
+  extracted core, on which the schematic's patch has no effect.
+- Fix: the fault moves to shrike_ab_margins.toml, which simulates the schematic core. With MABn's
+  gate on VBM the quiescent current falls and X sits 50 mV under D1 at tt, and row d1_balance
+  (+-5 mV) catches it.
+
+## 42. The heavy-load UGB at the crossings fell on extraction
+
+- Seen: the follower with 2 kohm and 2 pF crosses over at 9.38 MHz at ff, 125 C, 1.62 V with res
+  and cap high on the extracted core, against 9.67 MHz on the schematic, and now under 10 MHz at
+  three crossings (`signoff run` of shrike_ab_cross.toml).
+- Cause: not separated. The extracted core runs at a lower I_q than its schematic did (section
+  40) and adds the wiring capacitance of OUT and X.
+- Fix: none kept. The row stays in signoff/pending with the records of section 32.
