@@ -526,9 +526,8 @@ Into resistive loads, beside the class-A macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same THD deck at gain 2 (0.6 V pp at 10 kHz at OUT, INP 0.425 V +- 0.15 V through 2 kohm)
-on both macros, each load to mid-supply in parallel with 2 pF, and the same drive deck; the
-class-A core as drawn and extracted, the variant's on its schematic (``make ab-load``,
-doc/ab_compare.toml). The class-A macro's output clips where the load asks for more than M7's
+on both macros, each load to mid-supply in parallel with 2 pF, and the same drive deck, both
+cores as drawn and extracted (``make ab-load``, doc/ab_compare.toml). The class-A macro's output clips where the load asks for more than M7's
 quiescent current, which its smaller fundamental shows.
 
 .. include:: ab_load.rst

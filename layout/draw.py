@@ -420,6 +420,61 @@ def isolated_wells(canvas, devices, x, y, rows):
     return outer, drawn
 
 
+def nulling_block(canvas, devices, x, y, nulling, replica, spines):
+    """Mz and its replica copy Mzr, each in an isolated p-well tied to its source, Mzr's diode, and
+    met4 links from X, R and VZ to their spines. Returns the block's outline, Mz's row and Mzr's."""
+    outer, wells = isolated_wells(canvas, devices, x, y, [(nulling, "VZ", ["Y", "X"]), (replica, "VZ", ["VZ", "R"])])
+    (mz, _, _), (mzr, _, _) = wells
+    inner = x + RING + 300
+
+    # p-well taps to their body nets
+    for row, tap, net in wells:
+        track = row.tracks[net]
+        canvas.rect("met2", inner - 200, tap.yc - 200, tap.x0 + 10, tap.yc + 200, net)
+        canvas.rect("met2", inner - 200, tap.yc - 200, inner + 200, track.y1, net)
+        canvas.rect("met2", inner - 200, track.y0, track.x0 + 10, track.y1, net)
+
+    # replica diode
+    diode_x = mzr.x1 + 500
+    bar_y = mzr.bar_to("VZ", diode_x)
+    vz = mzr.tracks["VZ"]
+    canvas.rect("met2", vz.x1 - 10, vz.y0, diode_x + 200, vz.y1, "VZ")
+    canvas.rect("met2", diode_x - 200, vz.y0, diode_x + 200, bar_y + 200, "VZ")
+
+    # met4 links to the spines
+    for row, net in ((mz, "X"), (mzr, "R"), (mzr, "VZ")):
+        track = row.tracks[net]
+        link(canvas, net, track.x0 + 300, track.yc, spines[net])
+    gate_x = mz.bars["VZ"][0].x0 + 300
+    link(canvas, "VZ", gate_x, mz.bar_to("VZ", gate_x), spines["VZ"])
+    return outer, mz, mzr
+
+
+def plate_tab(canvas, capm, plate, net, spine_x, side="right"):
+    # the bottom plate out to a spine on met4, from a met3 tab on the spine's side
+    y0, y1 = capm.y0 + 1000, capm.y0 + 2600
+    if side == "right":
+        tab = canvas.rect("met3", plate.x1 - 10, y0, plate.x1 + 1600, y1, net)
+        canvas.rect("via3", tab.x1 - 700, tab.yc - 100, tab.x1 - 500, tab.yc + 100)
+        canvas.rect("met4", tab.x1 - 900, tab.yc - 500, spine_x + 300, tab.yc + 500, net)
+    else:
+        tab = canvas.rect("met3", plate.x0 - 1600, y0, plate.x0 + 10, y1, net)
+        canvas.rect("via3", tab.x0 + 500, tab.yc - 100, tab.x0 + 700, tab.yc + 100)
+        canvas.rect("met4", spine_x - 300, tab.yc - 500, tab.x0 + 900, tab.yc + 500, net)
+    return tab
+
+
+def top_plate_to_drain(canvas, capm, plate, drain, right, net):
+    # the top plate out to the right of both, then down (or up) to a drain track on met3
+    strap_x = max(plate.x1, drain.x1, right) + 1500
+    canvas.rect("met4", capm.x0 + 300, capm.yc - 500, strap_x + 500, capm.yc + 500, net)
+    canvas.rect("via3", strap_x - 100, capm.yc - 100, strap_x + 100, capm.yc + 100)
+    canvas.rect("met3", strap_x - 500, min(capm.yc, drain.y0) - 500, strap_x + 500,
+                max(capm.yc, drain.y1) + 500, net)
+    canvas.rect("met2", drain.x1 - 10, drain.y0, strap_x + 400, drain.y1, net)
+    canvas.rect("via2", strap_x - 100, drain.yc - 100, strap_x + 100, drain.yc + 100)
+
+
 def capacitor(canvas, x, y, width, length, top_net, bottom_net):
     # met4 is only a comb over the capm, to keep its wiring capacitance to the bottom plate low
     capm = canvas.rect("capm", x, y, x + width, y + length)

@@ -2,8 +2,8 @@
 import sys
 
 import draw
-from draw import (BAR, BAR_GAP, RING, Canvas, Device, Row, capacitor, isolated_wells, link, nm,
-                  spine, tap_strip)
+from draw import (BAR, BAR_GAP, Canvas, Device, Row, capacitor, nm, nulling_block, plate_tab, spine,
+                  tap_strip, top_plate_to_drain)
 
 # device table, as in cells/shrike_pair.spice, shrike_stage2.spice and shrike_replica.spice
 # W and L in um; W is the total over the fingers
@@ -142,36 +142,11 @@ def build(path):
 
     # nulling device and its replica copy, each in its own p-well
     block_x = max(rx.values()) + 2500
-    inner = block_x + RING + 300
-    nulling = (NULLING_ROW, "VZ", ["Y", "X"])
-    replica = (REPLICA_ROW, "VZ", ["VZ", "R"])
-    outer, wells = isolated_wells(canvas, devices, block_x, pairs[0].bottom - 6000, [nulling, replica])
-    (mz, _, _), (mzr, _, _) = wells
+    outer, mz, _ = nulling_block(canvas, devices, block_x, pairs[0].bottom - 6000, NULLING_ROW, REPLICA_ROW, rx)
 
     # ring merged into the main n-well: Magic wants 4.5 um from a deep n-well to any other n-well
     canvas.rect("nwell", column, max(well_bottom, outer.y0) + 500, outer.x0 + 200,
                 min(well_top, outer.y1) - 500)
-
-    # p-well taps to their body nets
-    for row, tap, net in wells:
-        track = row.tracks[net]
-        canvas.rect("met2", inner - 200, tap.yc - 200, tap.x0 + 10, tap.yc + 200, net)
-        canvas.rect("met2", inner - 200, tap.yc - 200, inner + 200, track.y1, net)
-        canvas.rect("met2", inner - 200, track.y0, track.x0 + 10, track.y1, net)
-
-    # replica diode
-    diode_x = mzr.x1 + 500
-    bar_y = mzr.bar_to("VZ", diode_x)
-    vz = mzr.tracks["VZ"]
-    canvas.rect("met2", vz.x1 - 10, vz.y0, diode_x + 200, vz.y1, "VZ")
-    canvas.rect("met2", diode_x - 200, vz.y0, diode_x + 200, bar_y + 200, "VZ")
-
-    # met4 links over the channel
-    for row, net in ((mz, "X"), (mzr, "R"), (mzr, "VZ")):
-        track = row.tracks[net]
-        link(canvas, net, track.x0 + 300, track.yc, rx[net])
-    gate_x = mz.bars["VZ"][0].x0 + 300
-    link(canvas, "VZ", gate_x, mz.bar_to("VZ", gate_x), rx["VZ"])
 
     # Cc over the current sources, wired in met2 and below, so the MIM costs no area of its own
     width, length = nm(CAPACITOR[2]), nm(CAPACITOR[3])
@@ -179,20 +154,9 @@ def build(path):
     capm, plate = capacitor(canvas, (column - width) // 2, (sources[0].bottom + sources[-1].top - length) // 2,
                             width, length, top_net, bottom_net)
 
-    # bottom plate out to the OUT spine on met4
-    tab = canvas.rect("met3", plate.x1 - 10, capm.y0 + 1000, plate.x1 + 1600, capm.y0 + 2600, bottom_net)
-    canvas.rect("via3", tab.x1 - 700, tab.yc - 100, tab.x1 - 500, tab.yc + 100)
-    canvas.rect("met4", tab.x1 - 900, tab.yc - 500, rx[bottom_net] + 300, tab.yc + 500, bottom_net)
-
-    # top plate over the channel, then down to Mz's drain
-    drain = mz.tracks[top_net]
-    strap_x = max(drain.x1, mz.x1) + 1500
-    canvas.rect("met4", capm.x0 + 300, capm.yc - 500, strap_x + 500, capm.yc + 500, top_net)
-    canvas.rect("via3", strap_x - 100, capm.yc - 100, strap_x + 100, capm.yc + 100)
-    canvas.rect("met3", strap_x - 500, min(capm.yc, drain.y0) - 500, strap_x + 500,
-                max(capm.yc, drain.y1) + 500, top_net)
-    canvas.rect("met2", drain.x1 - 10, drain.y0, strap_x + 400, drain.y1, top_net)
-    canvas.rect("via2", strap_x - 100, drain.yc - 100, strap_x + 100, drain.yc + 100)
+    # bottom plate out to the OUT spine on met4, top plate over the channel and down to Mz's drain
+    plate_tab(canvas, capm, plate, bottom_net, rx[bottom_net])
+    top_plate_to_drain(canvas, capm, plate, mz.tracks[top_net], mz.x1, top_net)
 
     # spines and port labels
     for net, x in lx.items():

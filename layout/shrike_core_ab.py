@@ -4,8 +4,8 @@ import sys
 import klayout.db as db
 
 import draw
-from draw import (BAR, BAR_GAP, LAYERS, RING, TAP, Box, Canvas, Device, Row, capacitor, isolated_wells, link, nm,
-                  spine, tap_strip)
+from draw import (BAR, BAR_GAP, LAYERS, TAP, Canvas, Device, Row, capacitor, nm, nulling_block, plate_tab,
+                  spine, tap_strip, top_plate_to_drain)
 
 # device table, as in cells/shrike_pair_ab.spice, shrike_stage2_ab.spice and shrike_replica_ab.spice
 # W and L in um; W is the total over the fingers
@@ -262,11 +262,7 @@ def build(path):
     control.bar_to("VBP", x["VBP"])
 
     # nulling device and its replica copy, each in its own p-well, beside the pair and sources
-    nulling = (NULLING_ROW, "VZ", ["Y", "X"])
-    replica = (REPLICA_ROW, "VZ", ["VZ", "R"])
-    outer, wells = isolated_wells(canvas, devices, block_x, pairs[0].bottom, [nulling, replica])
-    (mz, _, _), (mzr, _, _) = wells
-    inner = block_x + RING + 300
+    outer, mz, _ = nulling_block(canvas, devices, block_x, pairs[0].bottom, NULLING_ROW, REPLICA_ROW, x)
 
     # the main n-well around the block's ring, which it joins: Magic wants 4.5 um from a deep n-well to
     # any other n-well
@@ -274,57 +270,22 @@ def build(path):
     well -= db.Region(db.Box(outer.x0 + 200, outer.y0 + 200, outer.x1, outer.y1 - 200))
     canvas.cell.shapes(canvas.layout.layer(*LAYERS["nwell"])).insert(well)
 
-    # p-well taps to their body nets
-    for row, tap, net in wells:
-        track = row.tracks[net]
-        canvas.rect("met2", inner - 200, tap.yc - 200, tap.x0 + 10, tap.yc + 200, net)
-        canvas.rect("met2", inner - 200, tap.yc - 200, inner + 200, track.y1, net)
-        canvas.rect("met2", inner - 200, track.y0, track.x0 + 10, track.y1, net)
-
-    # replica diode
-    diode_x = mzr.x1 + 500
-    bar_y = mzr.bar_to("VZ", diode_x)
-    vz = mzr.tracks["VZ"]
-    canvas.rect("met2", vz.x1 - 10, vz.y0, diode_x + 200, vz.y1, "VZ")
-    canvas.rect("met2", diode_x - 200, vz.y0, diode_x + 200, bar_y + 200, "VZ")
-
-    # met4 links over the rows to the spines
-    for row, net in ((mz, "X"), (mzr, "R"), (mzr, "VZ")):
-        track = row.tracks[net]
-        link(canvas, net, track.x0 + 300, track.yc, x[net])
-    gate_x = mz.bars["VZ"][0].x0 + 300
-    link(canvas, "VZ", gate_x, mz.bar_to("VZ", gate_x), x["VZ"])
-
     # the pole capacitor over the substrate rows, its bottom plate on VDD
     width, length = nm(CP[2]), nm(CP[3])
     cp, cp_plate = capacitor(canvas, band + 700, (switch.bottom + nmos_top - length) // 2, width, length,
                              CP[4], CP[5])
     canvas.rect("met4", x["P"] - 300, cp.yc - 500, cp.x0 + 1100, cp.yc + 500, "P")
     canvas.rect("via3", x["P"] - 100, cp.yc - 100, x["P"] + 100, cp.yc + 100)
-    tab = canvas.rect("met3", cp_plate.x0 - 1400, cp.y0 + 1000, cp_plate.x0 + 10, cp.y0 + 2600, "VDD")
-    canvas.rect("via3", tab.x0 + 500, tab.yc - 100, tab.x0 + 700, tab.yc + 100)
-    canvas.rect("met4", x["VDD"] - 300, tab.yc - 500, tab.x0 + 900, tab.yc + 500, "VDD")
+    plate_tab(canvas, cp, cp_plate, CP[5], x[CP[5]], side="left")
 
-    # Cc over the output rows, its bottom plate on OUT
+    # Cc over the output rows, its bottom plate on OUT, its top plate down to Mz's drain
     width, length = nm(CC[2]), nm(CC[3])
     cc, cc_plate = capacitor(canvas, band + 700, outer.y1 + 1500, width, length, CC[4], CC[5])
-    tab = canvas.rect("met3", cc_plate.x0 - 1400, cc.y0 + 1000, cc_plate.x0 + 10, cc.y0 + 2600, "OUT")
-    canvas.rect("via3", tab.x0 + 500, tab.yc - 100, tab.x0 + 700, tab.yc + 100)
-    canvas.rect("met4", x["OUT"] - 300, tab.yc - 500, tab.x0 + 900, tab.yc + 500, "OUT")
-
-    # top plate out to the right, then down to Mz's drain
-    drain = mz.tracks["Y"]
-    strap_x = max(cc_plate.x1, drain.x1, mz.x1) + 1500
-    canvas.rect("met4", cc.x0 + 300, cc.yc - 500, strap_x + 500, cc.yc + 500, "Y")
-    canvas.rect("via3", strap_x - 100, cc.yc - 100, strap_x + 100, cc.yc + 100)
-    canvas.rect("met3", strap_x - 500, drain.y0 - 500, strap_x + 500, cc.yc + 500, "Y")
-    canvas.rect("met2", drain.x1 - 10, drain.y0, strap_x + 400, drain.y1, "Y")
-    canvas.rect("via2", strap_x - 100, drain.yc - 100, strap_x + 100, drain.yc + 100)
+    plate_tab(canvas, cc, cc_plate, CC[5], x[CC[5]], side="left")
+    top_plate_to_drain(canvas, cc, cc_plate, mz.tracks[CC[4]], mz.x1, CC[4])
 
     # spines and port labels
     for net, at in x.items():
-        if net in ("C",):
-            continue
         spine(canvas, net, at, label=net if net in ("VSS", "VDD", "EN", "IB", "INN", "INP", "ENB", "OUT") else None)
 
     return draw.write(canvas.layout, path)

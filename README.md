@@ -201,13 +201,15 @@ on the schematic core and on the extracted core.
 <!-- end of results shrike_ab_margins -->
 
 Into 2 kohm at gain 2 (0.6 V pp at 10 kHz) the class-A macro gives -28.0 dB of THD at tt and
--11.2 dB at ss_cold, its output clipped; the variant gives -64.1 and -60.7 dB (`make
-ab-load` on commit 5f9868c; doc/datasheet.rst compares the two from 1 kohm to 100 kohm). At the
-thirteen crossings shrike_ab_cross.toml ends SIGNOFF OPEN on one row: the UGB with 2 kohm is
-9.67 MHz at ff, 125 C, 1.62 V and 9.75 MHz at fs, -40 C, 1.62 V (res and cap high) against 10
-MHz, since the Cc that meets it would widen the phase-margin spread past its goal; three
-attempts are recorded (design failures, section 32). Every other row is met at every crossing,
-the loop bench's figures at fs, 125 C, 1.62 V with res and cap low included.
+-11.2 dB at ss_cold, its output clipped; the variant gives -64.0 and -60.6 dB (`make ab-load`
+on commit 73bf800, both cores extracted; doc/datasheet.rst compares the two from 1 kohm to 100
+kohm). At the thirteen crossings shrike_ab_cross.toml ends SIGNOFF OPEN on one row: the UGB with
+2 kohm is 9.38 MHz at ff, 125 C, 1.62 V, 9.48 MHz at fs, -40 C, 1.62 V and 9.78 MHz at ss,
+125 C, 1.62 V (each with res and cap high) against 10 MHz, since the Cc that meets it would
+widen the phase-margin spread past its goal; three attempts are recorded (design failures,
+sections 32 and 42). Every other row is met at every crossing, the loop bench's figures at fs,
+125 C, 1.62 V with res and cap low included, and shrike_ab_margins.toml meets its rows at the
+crossings on the schematic core.
 
 ## Use
 
