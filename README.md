@@ -250,6 +250,7 @@ The project needs these tools on the machine: ngspice, Magic, Netgen, the sky130
 $PDK_ROOT, and `signoff`, the project's sign-off. `make test` runs `signoff run` on every
 configuration in signoff/; the last line of each is its verdict, and only SIGNOFF PASS is
 signed off.
+`.ci/run` on a clean clone of commit 24869b9, with an empty HOME, took 14 min 47 s on 8 cores.
 
 ## Where things are
 
