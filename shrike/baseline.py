@@ -10,22 +10,16 @@ import tomllib
 from pathlib import Path
 
 from shrike.corners import limits_corners
+from shrike.results import config_tables
 from shrike.sim import SimError, bench_line, core_tag, parse_items, row_line
 from shrike.variants import DEFAULT, VARIANTS, Variant, variant_cli
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CLASS_A = VARIANTS[DEFAULT]
-BENCHES = CLASS_A.benches
-CONFIG = CLASS_A.config
-MARGINS = CLASS_A.rz_config
 CORE = CLASS_A.core
-GDS = CLASS_A.core_layout
 CELL = CLASS_A.cell
 FIXED_CELL = CLASS_A.fixed_cell
 NULLING = "XMZ"
-COPY = CLASS_A.copy
-PM_ROW = CLASS_A.pm_row
-RZ_FIGURE = CLASS_A.rz_figure
 
 
 class BaselineError(Exception):
@@ -314,26 +308,11 @@ def write_pm(path: Path, pm: dict[tuple[str, str], dict[str, float]]) -> None:
 
 def bench_names(config: str, root: Path) -> set[str]:
     """The [[bench]] names of a configuration and of the files that it includes."""
-    names: set[str] = set()
-    seen: set[Path] = set()
-
-    def walk(path: Path) -> None:
-        path = path if path.is_absolute() else root / path
-        if path in seen:
-            return
-        seen.add(path)
-        try:
-            with path.open("rb") as fh:
-                data = tomllib.load(fh)
-        except (OSError, tomllib.TOMLDecodeError) as exc:
-            raise BaselineError(f"cannot read {path}: {exc}") from None
-        include = data.get("include", [])
-        for item in [include] if isinstance(include, str) else include:
-            walk(Path(item))
-        names.update(bench.get("name", "") for bench in data.get("bench", []))
-
-    walk(Path(config))
-    return names
+    try:
+        benches = config_tables(config, "bench", root)
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise BaselineError(f"cannot read {config} or a file that it includes: {exc}") from None
+    return {bench.get("name", "") for bench in benches}
 
 
 def runs(variant: Variant, root: Path, copy: Path) -> list[tuple]:

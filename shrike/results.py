@@ -25,11 +25,11 @@ def markers(mark: str = "") -> tuple[str, str]:
             f"<!-- end of results {mark} -->")
 
 
-def spec_rows(config: str | Path, root: str | Path | None = None) -> list[dict]:
-    """The [[spec]] rows of a configuration and of the files that it includes."""
+def config_tables(config: str | Path, key: str, root: str | Path | None = None) -> list[dict]:
+    """The [[key]] tables of a configuration and of the files that it includes, includes first."""
     root = Path(root) if root else Path.cwd()
     seen: set[Path] = set()
-    rows: list[dict] = []
+    tables: list[dict] = []
 
     def walk(path: Path) -> None:
         path = path if path.is_absolute() else root / path
@@ -41,10 +41,15 @@ def spec_rows(config: str | Path, root: str | Path | None = None) -> list[dict]:
         include = data.get("include", [])
         for item in [include] if isinstance(include, str) else include:
             walk(Path(os.path.expandvars(item)))
-        rows.extend(data.get("spec", []))
+        tables.extend(data.get(key, []))
 
     walk(Path(config))
-    return rows
+    return tables
+
+
+def spec_rows(config: str | Path, root: str | Path | None = None) -> list[dict]:
+    """The [[spec]] rows of a configuration and of the files that it includes."""
+    return config_tables(config, "spec", root)
 
 
 def _cells(line: str) -> list[str]:
