@@ -2,7 +2,8 @@
 CORNER ?= tt
 VDD ?=
 TEMP ?=
-# VARIANT: a or empty for class A, ab for the class-AB variant (make sim and make baseline)
+# VARIANT: a or empty for class A, ab for the class-AB variant (make sim, make model and
+# make baseline)
 VARIANT ?=
 GAIN ?= 2
 VSTEP ?= 0.25
@@ -10,6 +11,15 @@ SIM_BENCHES = ac loop slew step
 
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+# make sim's, make model's and make baseline's variables, checked as make reads this file, before
+# anything is built or simulated: a bad one stops make with one line and status 2
+# (shrike/make_args.py, on the standard library alone)
+ARGS_CHECK = $(shell python3 -m shrike.make_args $(1) 'VARIANT=$(VARIANT)' 'CORNER=$(CORNER)' \
+	'VDD=$(VDD)' 'TEMP=$(TEMP)' 'GAIN=$(GAIN)' 'VSTEP=$(VSTEP)' 2>&1)
+$(foreach goal,$(filter sim model baseline,$(MAKECMDGOALS)),\
+	$(eval ARGS_$(goal) := $(call ARGS_CHECK,$(goal)))\
+	$(if $(filter-out ok,$(ARGS_$(goal))),$(error $(ARGS_$(goal)))))
 
 .PHONY: sim test pytest signoff gds layout antenna layout-png baseline model grid plots ab-benches ab-load clean
 
@@ -71,9 +81,10 @@ antenna: gds
 layout-png: gds
 	for cell in $(DRAWN); do python3 layout/$$cell.py build/gds/$$cell.gds --png doc/$${cell}_layout.png || exit 1; done
 
-# the model's settled output, error and settling time, fitted at that corner first
+# the model's settled output, error and settling time, fitted at that corner first from the
+# blocks of the macro that VARIANT names
 model: $(VENV)/.ready gds
-	python3 -m shrike.model predict --gain $(GAIN) --vstep $(VSTEP) --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+	python3 -m shrike.model predict --variant '$(VARIANT)' --gain $(GAIN) --vstep $(VSTEP) --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
 # phase margin of the product and of a copy with a fixed-gate nulling device
 baseline: $(VENV)/.ready gds

@@ -78,9 +78,17 @@ let ix = -ac2.i(vpg)
 let ti = (1 - ix)/ix
 let tloop = (tv*ti - 1)/(tv + ti + 2)
 wrdata model_loop.dat re(tloop) im(tloop)
+* the divider's own response, FB over OUT, with INN on it
+let hfb = ac1.v(fbg)/ac1.v(outgf)
+wrdata model_fb.dat re(hfb) im(hfb)
+
+* closed loop at gain 2 from the input's driver
+alter @VING[acmag] = 1
+ac dec 50 10 10e9
+let hcl = ac3.v(outg)
+wrdata model_cl.dat re(hcl) im(hcl)
 
 * input-referred noise of the gain-2 circuit, the source resistance silent
-alter @VING[acmag] = 1
 noise v(outg) VING dec 10 10 100Meg
 let onoise = onoise_total
 echo "noise onoise_total = $&onoise"

@@ -7,18 +7,19 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import control
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
-from shrike.corners import number, resolve
+from shrike.corners import resolve
 from shrike.extract import ExtractError, loop_margins, read_loop, read_wrdata, settling_time
-from shrike.sim import DEFAULT_CONFIG, SIM_CORNER, SimError, core_tag, corner_toml, spec_folder
+from shrike.make_args import STEP_FROM, check_step
+from shrike.sim import SIM_CORNER, SimError, core_tag, corner_toml, spec_folder
+from shrike.variants import DEFAULT, VARIANTS, Variant, variant_cli
 
-STEP_FROM = 0.15  # V, where the input step starts
 SPEC_STEP = 0.25  # V, the specification's step, 0.15 V to 0.40 V
 T_STEP = 1e-6  # s, the step's instant in the bench and the model
 T_RECORD = 2e-6  # s, recorded after the step, as the step bench
@@ -29,26 +30,77 @@ NOISE_BAND = (10.0, 100e6)  # Hz, output noise integrated over the .noise sweep
 RANGE_ERROR = 5e-3  # V, the error that bounds the input and output ranges
 SUPPLY_SHIFT = 0.02  # the follower's supply current move that bounds the input range
 LIVE_IDD = 20e-6  # A, least supply of a live amplifier, about I_B = 1 uA at 20 x I_B
+FOLLOW_FROM, FOLLOW_TO = 0.2, 0.6  # V, the follower's rising edge in the block simulations
+SHAPE_WINDOW = 200e-9  # s, of the follower's edge that the pair's limit is fitted to
+TAIL_WINDOW = (100e-9, 700e-9)  # s after the step, the gain-2 closed loop's slow tail
+FOLLOW_TAIL = (60e-9, 700e-9)  # s after the follower's edge, its slow tail
+SLOW_TERMS = 2  # slow nodes in the model
+SLOW_TAU = (20e-9, 400e-9)  # s, the range of their time constants
+SLOW_SPREAD = 2.0  # least ratio of one slow time constant to the next
+LAG_BAND = (100e3, 300e3)  # Hz, where the input's lag is read off the closed loop
+DT = 0.05e-9  # s, the model's time step
+MAX_STEPS = 2_000_000  # the most time steps of one model step: a fit that asks for more is wrong
 
 
 class ModelError(Exception):
     pass
 
 
+def _zero_term(hz: float) -> float:
+    """1/(2 pi z): the weight of s in (1 - s/z); 0 when there is no zero."""
+    return 0.0 if math.isinf(hz) else 1 / (2 * math.pi * hz)
+
+
 @dataclass
 class Model:
-    """Two poles and a zero, a slew limit on each edge, offset and input noise.
+    """shrike-amp at one corner, from the same corner's block simulations.
 
-    a0       amplifier's DC gain, OUT over (INP - INN)
-    beta     divider's feedback ratio, FB over OUT
-    p1_hz    dominant pole, set by Cc's Miller multiplication
-    p2_hz    non-dominant pole left once the zero has taken the output pole: the replica's
-             R_Z with C_X, the mirror pole and (R1 || R2) C_INN, lumped
-    z_hz     what is left of the zero near the crossover; > 0 right half-plane, < 0 left,
-             inf when none
-    sr_rise  V/s, and sr_fall: the tail current over Cc, on each edge
-    vos      V, systematic input offset at the model's operating point
-    vn_white V/rtHz, and vn_flicker_hz: input noise density vn^2 (1 + f_c/f)
+    The amplifier, from INP - INN to OUT, and its divider, from OUT to FB:
+
+        A(s) = a0 (1 - s/z) / ((1 + s/p1)(1 + s/p2))
+        H(s) = beta / (1 + s/pf)
+
+    p1 is the dominant pole (Cc's Miller multiplication), p2 what is left ahead of the pair's
+    limit once the nulling device has taken the output pole (the mirror pole and the residue of
+    that cancellation), z what is left of the zero (> 0 right half-plane, < 0 left, inf none),
+    and pf the divider's own pole, (R1 || R2) with INN's capacitance.
+
+    In the class-AB variant, M7's gate P follows X through the floating control with a pole of
+    its own, pp (M7's gate and P's capacitor on the control's gm; inf in class A). Inside the
+    Miller loop the output stage's gm is gm6 + gm7 P/X: the loop gain above p1 does not see it,
+    but the output stage's current error while P lags does, and it reaches the input as one
+    more slow term (below) with the time constant 1/(2 pi pp) and its own gain k_P, which gives
+    the closed loop node P's pole and a zero of its own at zp = pp / (1 + k_P).
+
+    The input reaches the pair late by tau_in (the source resistance with INP's capacitance and
+    the pair's own delay). The slow nodes (the bias line PB, which sets the tail and M7, and in
+    the variant its control's bias lines VBN and VBP) are kicked by the pair's common source,
+    which follows INN once the pair is steered, and by OUT, and relax with their own time
+    constants; while they do, the output stage's current error reaches the input as
+
+        - sum over i of k_i (v_F - x_i),  x_i' = (v_F - x_i) / tau_i
+
+    which the loop carries to OUT as the slow tail after the overshoot; node P's term is the
+    first, with k_P = pp/zp - 1 and tau_P = 1/(2 pi pp). The rest of the path:
+
+        v_P' = (v_in - v_P) / tau_in
+        v_F' = 2 pi pf (beta v_out - v_F)
+        e    = v_P - v_F + vos + (the slow terms above)
+        e2'  = 2 pi p2 (e - e2)
+        v1'  = -2 pi p1 v1 + S sat(2 pi a0 p1 e2 / S),  sat(u) = u / (1 + |u|^n)^(1/n)
+        v_out = v1 - v1' / (2 pi z)
+
+    The pair gives at most its tail current into Cc, S = sr_rise or sr_fall by the sign of e2,
+    with a knee whose sharpness n is the pair's (near 2 in weak inversion, larger in strong);
+    Small-signal, with K(s) = sum of k_i s tau_i / (1 + s tau_i), the closed loop from the input
+    is
+
+        A / ((1 + s tau_in) (1 + A H (1 + K)))
+
+    where node P's share of 1 + K alone is (1 + s/zp) / (1 + s/pp).
+
+    vos is the systematic input offset at the model's operating point; the input noise density
+    is vn^2 (1 + f_c/f).
     """
 
     a0: float
@@ -58,6 +110,13 @@ class Model:
     z_hz: float
     sr_rise: float
     sr_fall: float
+    pf_hz: float = math.inf
+    pp_hz: float = math.inf
+    zp_hz: float = math.inf
+    tau_in: float = 0.0
+    slow_k: tuple = ()
+    slow_tau: tuple = ()
+    sat_order: float = 2.0
     vos: float = 0.0
     vn_white: float = 0.0
     vn_flicker_hz: float = 0.0
@@ -66,60 +125,130 @@ class Model:
     out_low: float = -math.inf
     out_high: float = math.inf
 
+    def __post_init__(self):
+        self.slow_k = tuple(float(k) for k in self.slow_k)
+        self.slow_tau = tuple(float(t) for t in self.slow_tau)
+        if len(self.slow_k) != len(self.slow_tau):
+            raise ValueError("each slow term needs its gain and its time constant")
+
+    def slow_terms(self) -> list[tuple[float, float]]:
+        """(k_i, tau_i) of every slow term, node P's first where there is one."""
+        terms = list(zip(self.slow_k, self.slow_tau))
+        if not math.isinf(self.pp_hz):
+            terms.insert(0, (self.pp_hz / self.zp_hz - 1, 1 / (2 * math.pi * self.pp_hz)))
+        return terms
+
     def gbw(self) -> float:
         return self.a0 * self.p1_hz
 
     def open_loop(self) -> control.TransferFunction:
+        """A(s), from INP - INN to OUT."""
         s = control.TransferFunction.s
-        zero = 1 if math.isinf(self.z_hz) else 1 - s / (2 * math.pi * self.z_hz)
-        return self.a0 * zero / ((1 + s / (2 * math.pi * self.p1_hz))
-                                 * (1 + s / (2 * math.pi * self.p2_hz)))
+        w = 2 * math.pi
+        return (self.a0 * (1 - s * _zero_term(self.z_hz))
+                / ((1 + s / (w * self.p1_hz)) * (1 + s / (w * self.p2_hz))))
+
+    def feedback(self, beta: float | None = None) -> control.TransferFunction:
+        """H(s), from OUT to FB."""
+        b = self.beta if beta is None else beta
+        if math.isinf(self.pf_hz):
+            return control.TransferFunction([b], [1])
+        return control.TransferFunction([b], [1 / (2 * math.pi * self.pf_hz), 1])
 
     def closed_loop(self, beta: float | None = None) -> control.TransferFunction:
-        b = self.beta if beta is None else beta
-        return control.feedback(self.open_loop(), b)
+        """From the pair's input to OUT, as the input noise sees it."""
+        return control.feedback(self.open_loop(), self.feedback(beta))
+
+    def signal_loop(self, beta: float | None = None) -> control.TransferFunction:
+        """From the input's driver to OUT, small-signal, with the input's lag and the slow
+        terms."""
+        s = control.TransferFunction.s
+        a = self.open_loop()
+        slow = 1
+        for k, tau in self.slow_terms():
+            slow = slow + k * s * tau / (1 + s * tau)
+        lag = 1 / (1 + s * self.tau_in) if self.tau_in > 0 else 1
+        return lag * a / (1 + a * self.feedback(beta) * slow)
 
     def settled(self, vin: float, beta: float | None = None) -> float:
         b = self.beta if beta is None else beta
         return self.a0 * (vin + self.vos) / (1 + self.a0 * b)
 
     def step(self, vin0: float, vin1: float, beta: float | None = None,
-             dt: float = 0.05e-9) -> tuple[np.ndarray, np.ndarray]:
-        """OUT against time for an input step at T_STEP, slew-limited while the error is large."""
+             record: float = T_RECORD, pf_hz: float | None = None, linear: bool = False,
+             dt: float = DT) -> tuple[np.ndarray, np.ndarray]:
+        """OUT against time for an input step at T_STEP, by the equations of the class.
+
+        pf_hz overrides the divider's pole: inf for the follower, whose INN is OUT. linear
+        drops the pair's limit."""
         b = self.beta if beta is None else beta
-        w1 = 2 * math.pi * self.p1_hz
-        w2 = 2 * math.pi * self.p2_hz
-        k = 0.0 if math.isinf(self.z_hz) else self.p2_hz / self.z_hz
+        pf = self.pf_hz if pf_hz is None else pf_hz
+        two_pi = 2 * math.pi
+        w1, w2 = two_pi * self.p1_hz, two_pi * self.p2_hz
+        wf = 0.0 if math.isinf(pf) else two_pi * pf
+        zt = _zero_term(self.z_hz)
         gbw = self.a0 * w1
-        dt = min(dt, 0.2 / w2)
+        n = self.sat_order
+        tau_in = self.tau_in
+        terms = self.slow_terms()
+        slow_k = [k for k, _ in terms]
+        slow_tau = [tau for _, tau in terms]
+        n_slow = len(terms)
+        rise, fall, vos = self.sr_rise, self.sr_fall, self.vos
+        dt = min(dt, 0.2 / max(w2, wf, 1 / tau_in if tau_in > 0 else 0.0))
+        edge_end = T_STEP + EDGE
 
         def vin(t):
-            return vin0 + (vin1 - vin0) * min(max((t - T_STEP) / EDGE, 0.0), 1.0)
+            if t <= T_STEP:
+                return vin0
+            if t >= edge_end:
+                return vin1
+            return vin0 + (vin1 - vin0) * (t - T_STEP) / EDGE
+
+        def pair(e2):
+            if linear:
+                return gbw * e2
+            slew = rise if e2 > 0 else fall
+            u = gbw * e2 / slew
+            return slew * u / (1 + abs(u) ** n) ** (1 / n)
 
         def out(x):
-            return -k * x[0] + (1 + k) * x[1]
+            e2, v1 = x[2], x[3]
+            return v1 - zt * (pair(e2) - w1 * v1)
 
-        # v1: the dominant pole's node, whose rate the pair's tail current bounds as tanh
-        # does a pair's current in weak inversion; v2: the second pole
         def rate(t, x):
-            error = vin(t) + self.vos - b * out(x)
-            slew = self.sr_rise if error > 0 else self.sr_fall
-            return np.array([-w1 * x[0] + slew * math.tanh(gbw * error / slew),
-                             w2 * (x[0] - x[1])])
+            vp, vf, e2, v1 = x[:4]
+            vo = out(x)
+            v_in = vin(t)
+            p = v_in if tau_in == 0 else vp
+            fb = b * vo if wf == 0 else vf
+            e = p - fb + vos
+            for i in range(n_slow):
+                e -= slow_k[i] * (fb - x[4 + i])
+            return ((v_in - vp) / tau_in if tau_in else 0.0,
+                    wf * (b * vo - vf),
+                    w2 * (e - e2),
+                    pair(e2) - w1 * v1,
+                    *((fb - x[4 + i]) / slow_tau[i] for i in range(n_slow)))
 
         v0 = self.settled(vin0, b)
-        x = np.array([v0, v0])
-        steps = int(round(T_RECORD / dt))
+        x = (vin0, b * v0, v0 / self.a0, v0) + (b * v0,) * n_slow
+        steps = int(round(record / dt))
+        if steps > MAX_STEPS:
+            raise ModelError(f"the model's fastest pole asks for {steps} time steps over "
+                             f"{record * 1e9:g} ns, more than {MAX_STEPS}")
         t_after = T_STEP + dt * np.arange(steps + 1)
         v_after = np.empty(steps + 1)
         v_after[0] = out(x)
+        half = dt / 2
         for i in range(steps):
             t = t_after[i]
             k1 = rate(t, x)
-            k2 = rate(t + dt / 2, x + dt / 2 * k1)
-            k3 = rate(t + dt / 2, x + dt / 2 * k2)
-            k4 = rate(t + dt, x + dt * k3)
-            x = x + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            k2 = rate(t + half, tuple(a + half * d for a, d in zip(x, k1)))
+            k3 = rate(t + half, tuple(a + half * d for a, d in zip(x, k2)))
+            k4 = rate(t + dt, tuple(a + dt * d for a, d in zip(x, k3)))
+            x = tuple(a + dt / 6 * (d1 + 2 * d2 + 2 * d3 + d4)
+                      for a, d1, d2, d3, d4 in zip(x, k1, k2, k3, k4))
             v_after[i + 1] = out(x)
         t_before = np.linspace(T_STEP - 2 * FINAL_WINDOW, T_STEP, 21)[:-1]
         return (np.concatenate([t_before, t_after]),
@@ -145,8 +274,35 @@ class Model:
 # fits
 
 
-def fit_loop_gain(f, loop) -> dict:
-    """T = T0 (1 - s/z)/((1 + s/p1)(1 + s/p2)) fitted to the measured loop gain T.
+def _on_grid(f, x, f_hi: float) -> tuple[np.ndarray, np.ndarray]:
+    """x resampled at 20 points a decade from f[0] to f_hi, on its log magnitude and phase."""
+    grid = np.logspace(math.log10(f[0]), math.log10(f_hi), int(20 * math.log10(f_hi / f[0])) + 1)
+    lf = np.log10(f)
+    return grid, np.exp(np.interp(np.log10(grid), lf, np.log(np.abs(x)))
+                        + 1j * np.interp(np.log10(grid), lf, np.unwrap(np.angle(x))))
+
+
+def fit_divider(f, h, f_hi: float) -> float:
+    """The pole (Hz) of H = beta/(1 + s/pf) fitted to the divider's FB over OUT up to f_hi."""
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if not (np.all(np.isfinite(h)) and abs(h[0]) > 0):
+        raise ModelError("the divider's response is missing or garbled")
+    grid, measured = _on_grid(f, h / abs(h[0]), min(f_hi, float(f[-1])))
+
+    def residual(x):
+        r = -np.log(1 + 1j * grid / math.exp(x[0])) - np.log(measured)
+        return np.concatenate([r.real, r.imag])
+
+    sol = least_squares(residual, [math.log(3 * f_hi)], method="lm")
+    if not np.all(np.isfinite(sol.x)):
+        raise ModelError("the divider's fit gave no finite pole")
+    return math.exp(sol.x[0])
+
+
+def fit_loop_gain(f, loop, pf_hz: float = math.inf) -> dict:
+    """T = T0 (1 - s/z)/((1 + s/p1)(1 + s/p2)) / (1 + s/pf) fitted to the measured loop gain T,
+    with the divider's pole pf known.
 
     The settling error is the input step through 1/(1 + T), so that is the function matched,
     on its complex logarithm, 20 points a decade from the lowest frequency to 4 times the
@@ -155,17 +311,14 @@ def fit_loop_gain(f, loop) -> dict:
     f = np.asarray(f, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     fc, _ = loop_margins(f, loop)
-    f_hi = min(4 * fc, float(f[-1]))
-    grid = np.logspace(math.log10(f[0]), math.log10(f_hi), int(20 * math.log10(f_hi / f[0])) + 1)
-    measured = np.exp(np.interp(np.log10(grid), np.log10(f), np.log(np.abs(loop)))
-                      + 1j * np.interp(np.log10(grid), np.log10(f), np.unwrap(np.angle(loop))))
+    grid, measured = _on_grid(f, loop, min(4 * fc, float(f[-1])))
     target = -np.log(1 + measured)
+    divider = 1.0 if math.isinf(pf_hz) else 1 / (1 + 1j * grid / pf_hz)
 
     def loop_model(x):
-        ln_t0, ln_p1, ln_p2, v = x
         jf = 1j * grid
-        return (math.exp(ln_t0) * (1 - jf * v / fc)
-                / ((1 + jf / math.exp(ln_p1)) * (1 + jf / math.exp(ln_p2))))
+        return (math.exp(x[0]) * (1 - jf * x[3] / fc)
+                / ((1 + jf / math.exp(x[1])) * (1 + jf / math.exp(x[2])))) * divider
 
     def residual(x):
         r = -np.log(1 + loop_model(x)) - target
@@ -175,17 +328,183 @@ def fit_loop_gain(f, loop) -> dict:
     best = None
     for p2 in (fc, 3 * fc, 10 * fc):
         for v in (-0.3, 0.0, 0.3):
-            x0 = [math.log(t0), math.log(fc / t0), math.log(p2), v]
-            sol = least_squares(residual, x0, method="lm", max_nfev=3000)
+            sol = least_squares(residual, [math.log(t0), math.log(fc / t0), math.log(p2), v],
+                                method="lm", max_nfev=3000)
             if np.all(np.isfinite(sol.x)) and (best is None or sol.cost < best.cost):
                 best = sol
     if best is None:
         raise ModelError("the loop-gain fit gave no finite result")
-    ln_t0, ln_p1, ln_p2, v = best.x
-    r = np.log(loop_model(best.x) / measured)
-    return {"t0": math.exp(ln_t0), "p1_hz": math.exp(ln_p1), "p2_hz": math.exp(ln_p2),
-            "z_hz": fc / v if v != 0 else math.inf, "crossover_hz": fc,
+    x = best.x
+    r = np.log(loop_model(x) / measured)
+    return {"t0": math.exp(x[0]), "p1_hz": math.exp(x[1]), "p2_hz": math.exp(x[2]),
+            "z_hz": fc / x[3] if x[3] != 0 else math.inf, "crossover_hz": fc,
             "err_db": float(np.sqrt(np.mean(np.abs(r) ** 2)) * 20 / math.log(10))}
+
+
+def fit_node_p(f, h, f_hi: float) -> tuple[float, float]:
+    """Node P's pole (Hz) and its DC gain from g/(1 + s/pp) fitted to P over X up to f_hi, on
+    the complex logarithm."""
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if not (np.all(np.isfinite(h)) and abs(h[0]) > 0):
+        raise ModelError("node P's response is missing or garbled")
+    grid, measured = _on_grid(f, h, min(f_hi, float(f[-1])))
+
+    def residual(x):
+        r = math.log(abs(x[0])) - np.log(1 + 1j * grid / math.exp(x[1])) - np.log(measured)
+        return np.concatenate([r.real, r.imag])
+
+    sol = least_squares(residual, [abs(h[0]), math.log(f_hi / 10)], method="lm")
+    if not np.all(np.isfinite(sol.x)):
+        raise ModelError("node P's fit gave no finite pole")
+    return math.exp(sol.x[1]), abs(float(sol.x[0]))
+
+
+def input_lag(model: Model, f, closed, band=LAG_BAND) -> float:
+    """The input's lag (s) that gives the model's closed loop the phase of the one measured from
+    the driver, over the band, where each phase is the lag's s tau_in and the bias line's terms."""
+    f = np.asarray(f, dtype=float)
+    closed = np.asarray(closed, dtype=complex)
+    sel = (f >= band[0]) & (f <= band[1])
+    if sel.sum() < 3 or not np.all(np.isfinite(closed[sel])):
+        raise ModelError("the closed loop does not cover the band of the input's lag")
+    w = 2 * math.pi * f[sel]
+    trial = replace(model, tau_in=0.0)
+    phase = np.angle(closed[sel] / trial.signal_loop()(1j * w))
+    tau = float(np.mean(-phase / w))
+    if not 0 <= tau < 50e-9:
+        raise ModelError(f"the input's lag reads {tau * 1e9:.3g} ns")
+    return tau
+
+
+def ac_step(f, closed, record: float = TAIL_WINDOW[1], edge: float = EDGE,
+            dt: float = 0.02e-9) -> tuple[np.ndarray, np.ndarray]:
+    """The step response, per volt, of a closed loop sampled at f, through an edge of that
+    rise time, from T_STEP: its log magnitude and unwrapped phase are interpolated on a uniform
+    grid (held at the last sample above f[-1]) and the edge's spectrum is transformed back and
+    summed."""
+    f = np.asarray(f, dtype=float)
+    closed = np.asarray(closed, dtype=complex)
+    n = 1 << int(math.ceil(math.log2(8 * record / dt)))
+    grid = np.fft.rfftfreq(n, dt)
+    lf = np.log10(np.clip(grid, f[0], f[-1]))
+    g = np.exp(np.interp(lf, np.log10(f), np.log(np.abs(closed)))
+               + 1j * np.interp(lf, np.log10(f), np.unwrap(np.angle(closed))))
+    g[0] = closed[0].real
+    pulse = np.sinc(grid * edge) * np.exp(-1j * math.pi * grid * edge)
+    y = np.cumsum(np.fft.irfft(g * pulse, n))
+    keep = int(round(record / dt)) + 1
+    return T_STEP + dt * np.arange(keep), y[:keep]
+
+
+def fit_shape(model: Model, t, v) -> float:
+    """The pair's knee, n of sat(u), that follows the follower's rising edge best over the
+    first SHAPE_WINDOW."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    sel = (t >= T_STEP) & (t <= T_STEP + SHAPE_WINDOW)
+
+    def error(n):
+        trial = replace(model, sat_order=n)
+        tm, vm = trial.step(FOLLOW_FROM, FOLLOW_TO, beta=1.0, pf_hz=math.inf,
+                            record=SHAPE_WINDOW)
+        return float(np.sqrt(np.mean((np.interp(t[sel], tm, vm) - v[sel]) ** 2)))
+
+    sol = minimize_scalar(error, bounds=(1.0, 12.0), method="bounded",
+                          options={"xatol": 0.05})
+    if not sol.success:
+        raise ModelError(f"the pair's knee could not be fitted: {sol.message}")
+    return float(sol.x)
+
+
+def _exponentials(x, y, count: int, fixed=(), tau_range=SLOW_TAU,
+                  spread: float = SLOW_SPREAD) -> tuple[float, ...]:
+    """The time constants of y = c + sum of a_i exp(-x/tau_i), fitted with the amplitudes solved
+    for each trial set of time constants, each at least spread times the one before; the fixed
+    ones are known and stand in the sum too."""
+    known = [np.exp(-x / t) for t in fixed]
+
+    def taus(z):
+        return np.exp(np.cumsum(z))
+
+    def residual(z):
+        m = np.column_stack([np.ones(x.size), *known] + [np.exp(-x / t) for t in taus(z)])
+        coef, *_ = np.linalg.lstsq(m, y, rcond=None)
+        return m @ coef - y
+
+    lo, hi = (math.log(t) for t in tau_range)
+    step = math.log(spread)
+    lower = [lo] + [step] * (count - 1)
+    upper = [hi - step * (count - 1)] + [hi - lo] * (count - 1)
+    best = None
+    for first in np.linspace(lower[0], upper[0], 4):
+        start = [first] + [step * 1.5] * (count - 1)
+        start = [min(max(v, l), u) for v, l, u in zip(start, lower, upper)]
+        sol = least_squares(residual, start, bounds=(lower, upper))
+        if best is None or sol.cost < best.cost:
+            best = sol
+    return tuple(float(t) for t in taus(best.x))
+
+
+def closed_loop_tail(model: Model, f, closed) -> tuple[np.ndarray, np.ndarray, object]:
+    """The small-signal tail: the gain-2 step of the measured closed loop (from its AC response)
+    over TAIL_WINDOW, and the model's linear gain-2 step on the same grid."""
+    vin0, vin1 = STEP_FROM, STEP_FROM + SPEC_STEP
+    tm, ym = ac_step(f, closed)
+    sel = (tm >= T_STEP + TAIL_WINDOW[0]) & (tm <= T_STEP + TAIL_WINDOW[1])
+    grid = tm[sel]
+
+    def response(trial):
+        t, v = trial.step(vin0, vin1, record=TAIL_WINDOW[1], linear=True)
+        return np.interp(grid, t, v - v[0])
+
+    return grid, ym[sel] * (vin1 - vin0), response
+
+
+def follower_tail(model: Model, t, v) -> tuple[np.ndarray, np.ndarray, object]:
+    """The large-signal tail: the follower's rising edge in the block simulations over
+    FOLLOW_TAIL, and the model's follower step on the same grid."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    sel = (t >= T_STEP + FOLLOW_TAIL[0]) & (t <= T_STEP + FOLLOW_TAIL[1])
+    if sel.sum() < 20:
+        raise ModelError("the follower's trace does not cover its tail")
+    grid = t[sel]
+
+    def response(trial):
+        tm, vm = trial.step(FOLLOW_FROM, FOLLOW_TO, beta=1.0, pf_hz=math.inf,
+                            record=FOLLOW_TAIL[1])
+        return np.interp(grid, tm, vm)
+
+    return grid, v[sel], response
+
+
+def fit_slow_terms(model: Model, grid, measured, response, count: int = SLOW_TERMS,
+                   probe: float = 1e-3) -> tuple[tuple, tuple, float]:
+    """Gains and time constants of the slow terms that give the model's response on the grid
+    what it lacks of the measured one: the time constants from exponentials fitted to the
+    difference, node P's known from its pole, the gains from the model's own response to each
+    term, which is linear in its gain once the pair has left its limit. Returns the bias lines'
+    gains and time constants, and node P's gain k_P (0 in class A)."""
+    bare = replace(model, slow_k=(), slow_tau=(), zp_hz=model.pp_hz)
+    node_p = not math.isinf(model.pp_hz)
+    fixed = (1 / (2 * math.pi * model.pp_hz),) if node_p else ()
+    base = response(bare)
+    difference = np.asarray(measured, dtype=float) - base
+    taus = _exponentials(grid - grid[0], difference, count, fixed)
+    columns = [np.ones(grid.size)]
+    if node_p:
+        trial = replace(bare, zp_hz=model.pp_hz / (1 + probe))
+        columns.append((response(trial) - base) / probe)
+    for tau in taus:
+        trial = replace(bare, slow_k=(probe,), slow_tau=(tau,))
+        columns.append((response(trial) - base) / probe)
+    coef, *_ = np.linalg.lstsq(np.column_stack(columns), difference, rcond=None)
+    gains = [float(k) for k in coef[1:]]
+    if not all(math.isfinite(k) and abs(k) < 1 for k in gains):
+        raise ModelError(f"the slow terms' gains are not small: {gains}")
+    k_p = gains.pop(0) if node_p else 0.0
+    return tuple(gains), taus, k_p
 
 
 def slew_rates(t, v, t_rise: float, t_fall: float, window: float = 2e-9) -> tuple[float, float]:
@@ -272,13 +591,24 @@ def check_alive(op: dict, vdd: float) -> None:
         raise ModelError(f"the gain-2 output sits at {op['vout']:.4g} V, on a rail")
 
 
-def fit(folder: Path, op: dict) -> tuple[Model, dict]:
+def fit(folder: Path, op: dict, node_p: bool = False) -> tuple[Model, dict]:
     f, loop = read_loop(folder / "model_loop.dat")
-    fitted = fit_loop_gain(f, loop)
+    fc, _ = loop_margins(f, loop)
+    f_fb, h = read_loop(folder / "model_fb.dat")
+    f_cl, closed = read_loop(folder / "model_cl.dat")
+    if not (np.array_equal(f, f_fb) and np.array_equal(f, f_cl)):
+        raise ModelError("the loop, the divider and the closed loop were not swept alike")
+    pf_hz = fit_divider(f, h, 4 * fc)
+    fitted = fit_loop_gain(f, loop, pf_hz)
+    pp_hz, fitted["p_gain"] = math.inf, 0.0
+    if node_p:
+        f_p, hp = read_loop(folder / "model_p.dat")
+        if not np.array_equal(f, f_p):
+            raise ModelError("node P's response and the loop were not swept alike")
+        pp_hz, fitted["p_gain"] = fit_node_p(f_p, hp, 4 * fc)
     beta = op["vfb"] / op["vout"]
     a0 = fitted["t0"] / beta
     vos = op["vout"] / a0 + beta * op["vout"] - op["vin"]
-
     slew = read_wrdata(folder / "model_slew.dat")
     sr_rise, sr_fall = slew_rates(slew[:, 0], slew[:, 1], T_STEP, 2 * T_STEP)
 
@@ -305,16 +635,33 @@ def fit(folder: Path, op: dict) -> tuple[Model, dict]:
     out_low, out_high = span(vout_ramp, vout_ramp - ideal, op["vout"])
 
     model = Model(a0=a0, beta=beta, p1_hz=fitted["p1_hz"], p2_hz=fitted["p2_hz"],
-                  z_hz=fitted["z_hz"], sr_rise=sr_rise, sr_fall=sr_fall, vos=vos,
+                  z_hz=fitted["z_hz"], sr_rise=sr_rise, sr_fall=sr_fall, pf_hz=pf_hz,
+                  pp_hz=pp_hz, zp_hz=pp_hz, vos=vos,
                   vn_white=vn_white, vn_flicker_hz=corner, in_low=in_low, in_high=in_high,
                   out_low=out_low, out_high=out_high)
+
+    # the input's lag, the pair's knee from the follower's edge, the slow terms (node P's zero
+    # and the bias lines) from the slow tail, and the lag again, since the slow terms lead at
+    # low frequencies
+    model.tau_in = input_lag(model, f, closed)
+    model.sat_order = fit_shape(model, slew[:, 0], slew[:, 1])
+    if node_p:
+        # the variant's tail is a large-signal one: X dips while OUT slews, P follows it through
+        # its own pole and comes back slowly, which the small-signal closed loop does not show
+        tail = follower_tail(model, slew[:, 0], slew[:, 1])
+    else:
+        tail = closed_loop_tail(model, f, closed)
+    model.slow_k, model.slow_tau, k_p = fit_slow_terms(model, *tail)
+    model.zp_hz = pp_hz / (1 + k_p)
+    model.tau_in = input_lag(model, f, closed)
     return model, fitted
 
 
-def run_bench(root: Path, folder: Path, header: str, netlist: str, vdd: float) -> list:
-    deck = (root / "benches" / "model.sp").read_text().splitlines()
+def run_bench(root: Path, folder: Path, header: str, netlist: str, vdd: float,
+              variant: Variant = VARIANTS[DEFAULT]) -> list:
+    deck = (root / variant.model_deck).read_text().splitlines()
     text = "\n".join([deck[0], f".include {header}", f".include {netlist}",
-                      f".include {root / 'cells' / 'shrike_amp.spice'}", *deck[1:]]) + "\n"
+                      f".include {root / variant.macro}", *deck[1:]]) + "\n"
     (folder / "model_run.sp").write_text(text)
     proc = subprocess.run(["ngspice", "-b", "model_run.sp"], cwd=folder, capture_output=True,
                           text=True)
@@ -323,7 +670,7 @@ def run_bench(root: Path, folder: Path, header: str, netlist: str, vdd: float) -
         raise ModelError(f"ngspice exited {proc.returncode}; see {folder / 'model_run.log'}")
     op = read_log(proc.stdout)
     check_alive(op, vdd)
-    model, fitted = fit(folder, op)
+    model, fitted = fit(folder, op, variant.node_p)
 
     t, v = read_wrdata(folder / "model_step.dat").T
     gain = 1 / model.beta
@@ -337,7 +684,7 @@ def run_bench(root: Path, folder: Path, header: str, netlist: str, vdd: float) -
     target = 2 * vin1
 
     (folder / "model_params.json").write_text(json.dumps(asdict(model), indent=1) + "\n")
-    return [
+    figures = [
         ("settle_error_pct", 100 * abs(model_settle - tran_settle) / tran_settle),
         ("settle_ns", model_settle * 1e9),
         ("tran_settle_ns", tran_settle * 1e9),
@@ -352,7 +699,12 @@ def run_bench(root: Path, folder: Path, header: str, netlist: str, vdd: float) -
         ("gbw_mhz", model.gbw() / 1e6),
         ("p2_mhz", model.p2_hz / 1e6),
         ("z_mhz", model.z_hz / 1e6),
+        ("pf_mhz", model.pf_hz / 1e6),
         ("fit_err_db", fitted["err_db"]),
+        ("in_lag_ns", model.tau_in * 1e9),
+        *((f"slow_k{i + 1}", k) for i, k in enumerate(model.slow_k)),
+        *((f"slow_tau{i + 1}_ns", t * 1e9) for i, t in enumerate(model.slow_tau)),
+        ("sat_order", model.sat_order),
         ("sr_rise_v_per_us", model.sr_rise / 1e6),
         ("sr_fall_v_per_us", model.sr_fall / 1e6),
         ("vos_mv", model.vos * 1e3),
@@ -361,9 +713,19 @@ def run_bench(root: Path, folder: Path, header: str, netlist: str, vdd: float) -
         ("out_low_v", model.out_low),
         ("out_high_v", model.out_high),
     ]
+    if variant.node_p:
+        figures += [("pp_mhz", model.pp_hz / 1e6), ("zp_mhz", model.zp_hz / 1e6),
+                    ("p_gain", fitted["p_gain"])]
+    return figures
 
 
-def bench_main() -> int:
+def bench_main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m shrike.model bench")
+    ap.add_argument("--variant", default="", help="a or ab; empty is class A")
+    args = ap.parse_args(argv)
+    chosen, status = variant_cli("shrike.model bench", args.variant)
+    if chosen is None:
+        return status
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -373,7 +735,7 @@ def bench_main() -> int:
         print(f"shrike.model bench: run under signoff ({exc})", file=sys.stderr)
         return 2
     try:
-        figures = run_bench(Path.cwd(), folder, header, netlist, vdd)
+        figures = run_bench(Path.cwd(), folder, header, netlist, vdd, chosen)
         for name, value in figures:
             if not math.isfinite(value):
                 raise ModelError(f"{name} is not finite")
@@ -415,26 +777,6 @@ def predict(model: Model, gain: float, vstep: float) -> dict:
     return answer
 
 
-def _argument(name: str, text: str, unit: str) -> float:
-    value = number(name, text, unit)
-    if value is None:
-        raise ValueError(f"{name} is empty")
-    return value
-
-
-def check_arguments(gain_text: str, vstep_text: str, vdd: float) -> tuple[float, float]:
-    gain = _argument("GAIN", gain_text, "V/V")
-    vstep = _argument("VSTEP", vstep_text, "V")
-    if gain < 1:
-        raise ValueError(f"GAIN {gain_text} is below 1, which a noninverting stage cannot give")
-    if vstep == 0:
-        raise ValueError("VSTEP is 0: there is no step to settle")
-    if not 0 <= STEP_FROM + vstep <= vdd:
-        raise ValueError(f"VSTEP {vstep_text} takes the input from {STEP_FROM} V to "
-                         f"{STEP_FROM + vstep:.4g} V, past the supply (0 to {vdd:g} V)")
-    return gain, vstep
-
-
 def predict_main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="make model")
     ap.add_argument("--gain", default="2")
@@ -442,22 +784,28 @@ def predict_main(argv: list[str]) -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--vdd")
     ap.add_argument("--temp")
+    ap.add_argument("--variant", default="")
     args = ap.parse_args(argv)
+    chosen, status = variant_cli("make model", args.variant)
+    if chosen is None:
+        return status
     try:
         corner = resolve(args.corner, args.vdd, args.temp)
-        gain, vstep = check_arguments(args.gain, args.vstep, corner["vdd"])
+        gain, vstep = check_step(args.gain, args.vstep, corner["vdd"])
     except ValueError as exc:
         print(f"make model: {exc}", file=sys.stderr)
         return 2
 
     root = Path.cwd()
-    config = root / "build" / "model" / "shrike_model.toml"
+    config = root / "build" / "model" / f"{Path(chosen.config).stem}_model.toml"
     config.parent.mkdir(parents=True, exist_ok=True)
-    config.write_text(corner_toml(DEFAULT_CONFIG, corner, f"CORNER={args.corner} (make model)"))
+    note = f"CORNER={args.corner}" + ("" if chosen.name == DEFAULT else f" VARIANT={chosen.name}")
+    config.write_text(corner_toml(chosen.config, corner, f"{note} (make model)"))
     cmd = ["signoff", "sim", str(config.relative_to(root)), "model", "--corner", SIM_CORNER,
            "-j", "1"]
-    print(f"make model: {corner['name']}: {corner['process']}, {corner['vdd']:g} V, "
-          f"{corner['temp']:g} C, res {corner['res']}, cap {corner['cap']}", file=sys.stderr)
+    print(f"make model: {Path(chosen.macro).stem}, {corner['name']}: {corner['process']}, "
+          f"{corner['vdd']:g} V, {corner['temp']:g} C, res {corner['res']}, cap {corner['cap']}",
+          file=sys.stderr)
     print("make model: " + " ".join(cmd), file=sys.stderr)
     proc = subprocess.run(cmd, cwd=root, capture_output=True, text=True)
     sys.stderr.write(proc.stdout + proc.stderr)
@@ -467,7 +815,7 @@ def predict_main(argv: list[str]) -> int:
             raise SimError("signoff sim printed nothing")
         params = spec_folder(lines[-1], root) / "model" / SIM_CORNER / "model_params.json"
         model = Model(**json.loads(params.read_text()))
-        view = core_tag(lines[-1], "shrike_core", root)
+        view = core_tag(lines[-1], chosen.core, root)
     except (SimError, OSError, ValueError, TypeError) as exc:
         print(f"make model: the block simulations gave no model: {exc}", file=sys.stderr)
         return 1
@@ -482,7 +830,7 @@ def predict_main(argv: list[str]) -> int:
             print(f"make model: the step leaves the linear range: {reason}; no linear answer "
                   f"is given", file=sys.stderr)
         return 1
-    tag = f"model, fitted with the core {view}"
+    tag = f"model of {Path(chosen.macro).stem}, fitted with the core {view}"
     print(f"model.input_v = {answer['vin0']:g} to {answer['vin1']:g} V  ({tag})")
     print(f"model.settled_v = {answer['settled_v']:.6g} V  ({tag})")
     print(f"model.error_mv = {answer['error_mv']:.4g} mV  ({tag}; against {gain:g} x "
@@ -497,9 +845,10 @@ def predict_main(argv: list[str]) -> int:
 
 if __name__ == "__main__":
     if sys.argv[1:2] == ["bench"]:
-        sys.exit(bench_main())
+        sys.exit(bench_main(sys.argv[2:]))
     if sys.argv[1:2] == ["predict"]:
         sys.exit(predict_main(sys.argv[2:]))
-    print("usage: python3 -m shrike.model bench | predict [--gain G] [--vstep V] [--corner C]",
+    print("usage: python3 -m shrike.model bench [--variant V] | predict [--gain G] [--vstep V] "
+          "[--corner C] [--variant V]",
           file=sys.stderr)
     sys.exit(2)

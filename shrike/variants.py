@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 @dataclass(frozen=True)
 class Variant:
-    """One macro of the project: its configuration, its core, and what make baseline needs."""
+    """One macro of the project: its configuration, its core, and what make baseline and
+    make model need (node_p: the model carries node P's pole and zero)."""
     name: str
     config: str
     core: str
@@ -21,6 +22,9 @@ class Variant:
     rz_label: str
     copy: str
     run_prefix: str
+    macro: str
+    model_deck: str
+    node_p: bool
 
 
 VARIANTS = {
@@ -39,6 +43,9 @@ VARIANTS = {
         rz_label="R_Z gm6",
         copy="build/baseline",
         run_prefix="build/signoff/baseline",
+        macro="cells/shrike_amp.spice",
+        model_deck="benches/model.sp",
+        node_p=False,
     ),
     "ab": Variant(
         name="ab",
@@ -55,6 +62,9 @@ VARIANTS = {
         rz_label="R_Z (gm6 + gm7)",
         copy="build/baseline_ab",
         run_prefix="build/signoff/baseline_ab",
+        macro="cells/shrike_amp_ab.spice",
+        model_deck="benches/ab/model.sp",
+        node_p=True,
     ),
 }
 DEFAULT = "a"

@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -12,12 +14,20 @@ def test_class_ab_benches_are_current():
     assert proc.returncode == 0, proc.stderr
 
 
+def make_ab():
+    sys.path.insert(0, str(ROOT / "benches" / "ab"))
+    try:
+        import make_ab
+    finally:
+        sys.path.pop(0)
+    return make_ab
+
+
 def test_check_finds_a_stale_copy(tmp_path):
-    # a copy of the script and one bench pair, the class-AB copy edited by hand
+    # a copy of the script and the class-A benches, one class-AB copy edited by hand
     (tmp_path / "ab").mkdir()
     (tmp_path / "ab" / "make_ab.py").write_text((ROOT / "benches/ab/make_ab.py").read_text())
-    for name in ("ac", "loop", "slew", "offset", "step", "supply", "startup", "thd", "drive",
-                 "core_ac"):
+    for name in make_ab().BENCHES:
         (tmp_path / f"{name}.sp").write_text((ROOT / f"benches/{name}.sp").read_text())
     subprocess.run([sys.executable, "ab/make_ab.py"], cwd=tmp_path, check=True)
     ok = subprocess.run([sys.executable, "ab/make_ab.py", "--check"], cwd=tmp_path)
@@ -31,18 +41,31 @@ def test_check_finds_a_stale_copy(tmp_path):
 
 
 def test_variant_renames_the_cells_only():
-    sys.path.insert(0, str(ROOT / "benches" / "ab"))
-    try:
-        import make_ab
-    finally:
-        sys.path.pop(0)
     text = ("* x: shrike_amp at gain 2\n.include cells/shrike_amp.spice\n"
             "* shrike_amp in a comment stays\nXDUT a b c shrike_amp\nXC a b shrike_core\n"
             "XF a b shrike_fb\n")
-    out = make_ab.variant(text, "x").splitlines()
+    out = make_ab().variant(text, "x").splitlines()
     assert out[0] == "* x: shrike_amp_ab at gain 2 (class AB)"
     assert out[2] == ".include cells/shrike_amp_ab.spice"
     assert out[3] == "* shrike_amp in a comment stays"
     assert out[4] == "XDUT a b c shrike_amp_ab"
     assert out[5] == "XC a b shrike_core_ab"
     assert out[6] == "XF a b shrike_fb"
+
+
+def test_the_variants_model_deck_adds_node_p():
+    text = (ROOT / "benches" / "model.sp").read_text()
+    out = make_ab().variant(text, "model").splitlines()
+    save = out.index("save xg.xcore.x xg.xcore.x2_p")
+    assert out[save - 1].startswith("+ viddt#branch")
+    write = out.index("wrdata model_p.dat re(hp) im(hp)")
+    assert out[write - 1] == "let hp = ac1.v(xg.xcore.x2_p)/ac1.v(xg.xcore.x)"
+    closed = out.index("* closed loop at gain 2 from the input's driver")
+    assert out.index("wrdata model_fb.dat re(hfb) im(hfb)") < write < closed
+    assert "model_p.dat" not in text
+
+
+def test_a_missing_anchor_stops_the_script():
+    text = (ROOT / "benches" / "model.sp").read_text().replace("wrdata model_fb.dat", "wrdata fb")
+    with pytest.raises(SystemExit, match="model_fb.dat"):
+        make_ab().variant(text, "model")

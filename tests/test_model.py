@@ -6,6 +6,7 @@ import pytest
 
 from shrike import model as m
 from shrike.extract import ExtractError
+from shrike.make_args import check_step
 
 
 def single_pole(**changes):
@@ -172,7 +173,7 @@ def test_predict_says_when_a_step_leaves_the_range():
                                          ("2", "nan")])
 def test_bad_arguments_are_refused(gain, vstep):
     with pytest.raises(ValueError):
-        m.check_arguments(gain, vstep, 1.8)
+        check_step(gain, vstep, 1.8)
 
 
 def test_bad_arguments_exit_before_any_simulation(capsys):
@@ -183,12 +184,22 @@ def test_bad_arguments_exit_before_any_simulation(capsys):
     assert len(lines) == 3 and all(line.startswith("make model: ") for line in lines)
 
 
-def write_blocks(folder, supply_drop_from=0.8):
+def write_blocks(folder, supply_drop_from=0.8, node_p=False):
+    # a known amplifier: A = 2000/((1 + s/8 kHz)(1 + s/25 MHz)), a divider of 0.5 with its pole
+    # at 40 MHz, 2 ns of lag at the input, and in the variant P over X 3/(1 + s/1 MHz)
     s = control.TransferFunction.s
-    loop = 1000 / ((1 + s / (2 * math.pi * 8e3)) * (1 + s / (2 * math.pi * 25e6)))
+    w = 2 * math.pi
+    amp = 2000 / ((1 + s / (w * 8e3)) * (1 + s / (w * 25e6)))
+    divider = 0.5 / (1 + s / (w * 40e6))
     f = np.logspace(1, 10, 451)
-    t_loop = loop(2j * math.pi * f)
-    np.savetxt(folder / "model_loop.dat", np.column_stack([f, t_loop.real, t_loop.imag]))
+    jw = 1j * w * f
+    for name, tf in (("model_loop.dat", amp * divider), ("model_fb.dat", divider),
+                     ("model_cl.dat", amp / (1 + amp * divider) / (1 + s * 2e-9)),
+                     ("model_p.dat", 3 / (1 + s / (w * 1e6)))):
+        if name == "model_p.dat" and not node_p:
+            continue
+        h = tf(jw)
+        np.savetxt(folder / name, np.column_stack([f, h.real, h.imag]))
     np.savetxt(folder / "model_slew.dat", np.column_stack(ramp_trace(10e6, 15e6)))
     np.savetxt(folder / "model_noise.dat",
                np.column_stack([f, 25e-9 * np.sqrt(1 + 1e4 / f), 50e-9 * np.ones(f.size)]))
@@ -210,10 +221,43 @@ def test_fit_of_known_block_output(tmp_path):
     assert amp.beta == pytest.approx(0.5)
     assert amp.a0 == pytest.approx(2000, rel=1e-3)
     assert amp.p2_hz == pytest.approx(25e6, rel=0.02)
+    assert amp.pf_hz == pytest.approx(40e6, rel=1e-3)
+    assert amp.tau_in == pytest.approx(2e-9, rel=0.05)
+    assert math.isinf(amp.pp_hz)
+    assert all(abs(k) < 1e-3 for k in amp.slow_k)
     assert (amp.sr_rise, amp.sr_fall) == pytest.approx((10e6, 15e6), rel=1e-3)
     assert amp.vn_white == pytest.approx(25e-9, rel=1e-3)
     assert amp.in_high == pytest.approx(0.8)
     assert (amp.out_low, amp.out_high) == pytest.approx((0.08, 1.6), abs=0.021)
+
+
+def test_fit_of_the_variant_takes_node_p(tmp_path):
+    write_blocks(tmp_path, node_p=True)
+    amp, fitted = m.fit(tmp_path, m.read_log(LOG), node_p=True)
+    assert amp.pp_hz == pytest.approx(1e6, rel=1e-3)
+    assert fitted["p_gain"] == pytest.approx(3, rel=1e-3)
+    assert amp.slow_terms()[0][1] == pytest.approx(1 / (2 * math.pi * amp.pp_hz))
+    assert amp.zp_hz == pytest.approx(amp.pp_hz / (1 + amp.slow_terms()[0][0]))
+
+
+def test_the_variant_needs_node_p(tmp_path):
+    write_blocks(tmp_path)
+    with pytest.raises((OSError, ExtractError)):
+        m.fit(tmp_path, m.read_log(LOG), node_p=True)
+
+
+def test_node_p_is_a_pole_and_a_zero_of_the_closed_loop():
+    # node P's term alone: 1 + k s tau/(1 + s tau) = (1 + s/zp)/(1 + s/pp)
+    amp = single_pole(pp_hz=1e6, zp_hz=2e6)
+    (k, tau), = amp.slow_terms()
+    w = 2j * math.pi * np.array([1e5, 1e6, 3e6])
+    assert 1 + k * w * tau / (1 + w * tau) == pytest.approx((1 + w / (2 * math.pi * 2e6))
+                                                            / (1 + w / (2 * math.pi * 1e6)))
+
+
+def test_a_fit_that_asks_for_too_fine_a_step_fails():
+    with pytest.raises(m.ModelError, match="time steps"):
+        single_pole(p2_hz=1e13).step(0.15, 0.40)
 
 
 def test_a_starved_tail_ends_the_input_range(tmp_path):

@@ -7,10 +7,26 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-BENCHES = ("ac", "loop", "slew", "offset", "step", "supply", "startup", "thd", "drive", "core_ac")
+BENCHES = ("ac", "loop", "slew", "offset", "step", "supply", "startup", "thd", "drive", "core_ac",
+           "model")
 
 # the class-A macro and core, in .include lines and at the ends of instance lines
 CELLS = ("shrike_amp", "shrike_core")
+
+# lines that only the variant's copy has, each block after the line of the class-A deck that it
+# follows: the model's blocks add node P over X, from which the model takes P's pole. P is
+# x2_p in the extracted core, which the model's rows are on; on the schematic core (x2.p) the
+# vector is missing, model_p.dat is not written and the model bench stops
+ADDED = {
+    "model": (
+        ("+ viddt#branch inoise_spectrum onoise_spectrum onoise_total",
+         ("save xg.xcore.x xg.xcore.x2_p",)),
+        ("wrdata model_fb.dat re(hfb) im(hfb)",
+         ("* node P over X, the class-AB control's response, with the loop broken at OUT",
+          "let hp = ac1.v(xg.xcore.x2_p)/ac1.v(xg.xcore.x)",
+          "wrdata model_p.dat re(hp) im(hp)")),
+    ),
+}
 
 
 def variant(text: str, name: str) -> str:
@@ -27,6 +43,13 @@ def variant(text: str, name: str) -> str:
                 if line.rstrip().endswith(f" {cell}"):
                     line = line.rstrip() + "_ab"
         out.append(line)
+        for anchor, added in ADDED.get(name, ()):
+            if line == anchor:
+                out.extend(added)
+    missing = [anchor for anchor, _ in ADDED.get(name, ()) if anchor not in lines]
+    if missing:
+        raise SystemExit(f"benches/{name}.sp has no line {missing[0]!r}, which the variant's "
+                         f"added lines follow")
     return "\n".join(out) + "\n"
 
 
