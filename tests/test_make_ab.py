@@ -17,7 +17,7 @@ def test_check_finds_a_stale_copy(tmp_path):
     (tmp_path / "ab").mkdir()
     (tmp_path / "ab" / "make_ab.py").write_text((ROOT / "benches/ab/make_ab.py").read_text())
     for name in ("ac", "loop", "slew", "offset", "step", "supply", "startup", "thd", "drive",
-                 "core_ac"):
+                 "core_ac", "loop_cl"):
         (tmp_path / f"{name}.sp").write_text((ROOT / f"benches/{name}.sp").read_text())
     subprocess.run([sys.executable, "ab/make_ab.py"], cwd=tmp_path, check=True)
     ok = subprocess.run([sys.executable, "ab/make_ab.py", "--check"], cwd=tmp_path)

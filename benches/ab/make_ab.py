@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-BENCHES = ("ac", "loop", "slew", "offset", "step", "supply", "startup", "thd", "drive", "core_ac")
+BENCHES = ("ac", "loop", "slew", "offset", "step", "supply", "startup", "thd", "drive", "core_ac",
+           "loop_cl")
 
 # the class-A macro and core, in .include lines and at the ends of instance lines
 CELLS = ("shrike_amp", "shrike_core")
