@@ -11,7 +11,7 @@ SIM_BENCHES = ac loop slew step
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff gds layout antenna layout-png baseline model grid plots ab-benches ab-load clean
+.PHONY: sim test pytest signoff gds layout antenna layout-png baseline model grid plots ab-benches ab-load cl-load clean
 
 # The Python environment: the packages that the project imports, from PyPI.
 $(VENV)/.ready: requirements.txt
@@ -94,6 +94,10 @@ ab-benches:
 # the datasheet's figures of both macros into resistive loads: doc/ab_load.rst, doc/thd_load.png
 ab-load: $(VENV)/.ready gds
 	python3 -m doc.ab_load -j 2
+
+# the datasheet's figures of both macros against load capacitance: doc/cl_load.rst, doc/cl_load.png
+cl-load: $(VENV)/.ready gds
+	python3 -m doc.cl_load -j 3
 
 clean:
 	rm -rf build
