@@ -287,7 +287,8 @@ def table(loop: dict, zero: dict, wires: dict, source: str) -> str:
                          f"{min(pm):.1f}", f"{min(ugb):.2f}"])
     lines += rst_table(head, body)
     head = ["macro", "corner", "R_Z gm", "Cc (pF)", "C_X (pF)", "C_O (pF)", "z/p2 at 2 pF",
-            "within 20 % (pF)", "PM at top (deg)", "fall (deg/octave)", "p2 at 20 pF (MHz)"]
+            "z within 20 % of p2 (pF)", "PM at its top (deg)", "PM fall beyond (deg/octave)",
+            "p2 at 20 pF, fitted / expression (MHz)"]
     body = []
     for variant, macro in MACROS.items():
         wire = wires[variant]
