@@ -534,6 +534,69 @@ quiescent current, which its smaller fundamental shows.
 
 .. image:: thd_load.png
 
+Load capacitance
+----------------
+
+Both macros are compensated for 2 pF. The follower's loop gain (benches/loop_cl.sp and its
+class-AB copy: Tian's method at OUT, INP at 0.5 V through 2 kohm, EN through 5 kohm) is run with
+the load capacitance from 0.5 to 20 pF at the five corners, every block extracted. ``make
+cl-load`` runs it through doc/cl_load.toml and writes the tables and the plot below; the figures
+of this section are from its run on commit 0173677. The largest load at which the phase margin
+holds 45 or 55 deg is interpolated linearly in log CL between the two measured loads around it.
+The same bench at every load but 2 pF gives the stretch rows cl_pm45, cl_pm55 and cl_ugb of
+signoff/shrike_cl.toml and signoff/shrike_ab_cl.toml, whose binding rows hold the
+specification's phase margin and UGB at 2 pF (both SIGNOFF PASS on commit 6e24c5c, with the
+same figures).
+
+.. include:: cl_load.rst
+
+.. image:: cl_load.png
+   :alt: phase margin and UGB of both followers against load capacitance, each at its worst corner
+
+The phase margin falls steadily with the load at every corner. It is lowest at ff_cold and ss_hot,
+the corners of the highest UGB: class A's at ff_cold, the variant's at ss_hot, 0.1 deg under its
+ff_cold figure. Class A keeps 45 deg up to 13.9 pF and 55 deg up to 7.9 pF at ff_cold (18.7 and
+10.8 pF at tt). The variant keeps 45 deg up to 18.9 pF and 55 deg up to 8.1 pF at ss_hot, and 45
+deg at 20 pF at tt, ss_cold and ff_hot. UGB stays above 10 MHz up to 10 pF at every corner for
+class A (10.27 MHz at ss_cold) and up to 7 pF for the variant (10.46 MHz at ss_cold, 9.89 MHz at 10
+pF).
+
+The replica sets R_Z gm (gm6 for class A, gm6 + gm7 for the variant) for 2 pF. The zero sits on
+the output pole when R_Z gm = 1 + (CL + C_X)/Cc + C_X CL/Cc^2 (design review R8), so with R_Z gm
+fixed the ratio z/p2 = (Cc (CL + C_X) + C_X CL)/((R_Z gm - 1) Cc^2) rises linearly with the load.
+The second table gives that ratio at 2 pF and the loads over which the zero lies within 20 % of
+the output pole (z/p2 from 0.8 to 1.2), with CL the whole load on OUT, the external load plus the
+core's own C_O. Its inputs come from the same ``make cl-load`` run:
+
+- R_Z gm (gm over the gds of Mz), gm and Cc (the kit's MIM value at the corner) are read from
+  the operating point of the follower on the schematic cores (benches/zero_op.sp and
+  benches/ab/zero_op.sp), since these benches read devices by name.
+- C_X and C_O, the capacitances from X and from OUT to AC ground, are the devices' part from the
+  same operating point plus the wiring of X and of OUT in the extracted core of the loop run. The
+  devices on X are M6's gate without its drain side, the drains of the pair, the mirror and the
+  disable switch, and Mz's channel to its gate, with M6c's gate, M11's drain and the floating
+  control's terminals in the variant. The devices on OUT are the drains of M6, M7 and the
+  disable switch.
+- The extracted wiring from Y to OUT, beside the MIM, is added to Cc.
+
+Capacitance between X, Y and OUT acts in the Cc and R_Z branch and is left out of C_X and C_O,
+and so is M1's gate on INN, whose source follows the input.
+
+In class A the zero stays within 20 % of the output pole from 1.8 to 3.4 pF at tt, and the band
+moves from 1.3 to 2.6 pF at ff_cold to 2.4 to 4.3 pF at ff_hot, with Cc's corner. Under the band
+the zero lies under the pole and its lead lifts the phase margin, to 79.3 to 85.4 deg at 0.5 pF.
+Beyond it the output pole lies further under the zero, and the phase margin falls by 10.8 to 11.6
+deg for each doubling of the load, from 69.5 to 74.7 deg at the band's top to 38.8 to 47.9 deg at
+20 pF. At 20 pF, where the output pole lies well under the zero, the pole fitted to the loop trace
+by the loop extractor is within 13 % of the expression's at every corner (12.1 against 11.3 MHz at
+tt), which checks the expression's inputs.
+
+For the variant the expression with gm6 + gm7 gives a band of 1.8 to 3.4 pF at tt (1.2 to 2.5 pF at
+ff_cold, 2.5 to 4.5 pF at ss_cold). It places the output pole at 20 pF 1.6 times above the fitted
+one (20.6 against 12.9 MHz at tt), because CP slows M7's share of the output gm above about 5 MHz
+(the second stage's design), so the variant's band is an estimate only. Its phase margin falls by
+7.5 to 8.7 deg for each doubling beyond the band, to 44.4 to 53.7 deg at 20 pF.
+
 Known limits
 ------------
 
@@ -548,6 +611,9 @@ Known limits
   since the divider takes current from M6. The gain-2 phase margin stays at 61.2 deg or more.
 - The PSRR and CMRR rows of the five corners are without mismatch. Their worst over 100
   mismatch samples, at tt only, is 67.8 dB each.
+- Both macros are compensated for 2 pF. With 20 pF class A's phase margin falls to 38.8 deg
+  at ff_cold and the variant's to 44.4 deg at ss_hot, and the UGB of both to 8.3 to 8.7 MHz at
+  ss_cold (Load capacitance; signoff/pending).
 - Density rules are not run: the macro is not a finished tile, and the chip's fill covers it.
 - The route between the macro and the divider (FB to INN and OUT to R1) is the user's and lies in
   neither extraction; the benches carry it as 32 fF on FB and 20 fF on OUT.

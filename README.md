@@ -211,6 +211,16 @@ sections 32 and 42). Every other row is met at every crossing, the loop bench's 
 125 C, 1.62 V with res and cap low included, and shrike_ab_margins.toml meets its rows at the
 crossings on the schematic core.
 
+Both macros are compensated for 2 pF. Against load capacitance, with every block extracted,
+class A keeps 45 deg of phase margin in the follower up to 13.9 pF and 55 deg up to 7.9 pF at
+its worst corner (ff_cold), and the variant up to 18.9 and 8.1 pF (ss_hot); at 20 pF the phase
+margin is 38.8 and 44.4 deg there, and the UGB 8.67 and 8.31 MHz at ss_cold (`make cl-load` on
+commit 0173677). signoff/shrike_cl.toml and signoff/shrike_ab_cl.toml hold the specification's
+phase margin and UGB at 2 pF on the same bench and, as stretch rows over 0.5 to 20 pF, 45 deg,
+55 deg and 10 MHz. Both end SIGNOFF PASS (commit 6e24c5c), and the six stretch rows that are
+missed stand in `signoff/pending`. doc/datasheet.rst gives the curves and the loads over which the
+compensation zero stays within 20 % of the output pole.
+
 ## Use
 
 On a fresh machine, from the project's root:
@@ -227,6 +237,7 @@ On a fresh machine, from the project's root:
     make grid                     # loop and step at 40 PVT points
     make plots                    # the datasheet's plots, after make baseline
     make ab-load                  # both macros into resistive loads, for the datasheet
+    make cl-load                  # both macros against load capacitance, for the datasheet
     make ab-benches               # the class-AB copies of the class-A benches
 
 `make sim` makes a Python environment in build/venv (numpy, scipy, control, matplotlib,
@@ -257,9 +268,9 @@ signed off.
 | path | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: shrike_bias (reference), shrike_pair, shrike_stage2, shrike_replica, shrike_core, shrike_fb (gain-2 divider), shrike_amp (the macro); shrike_stage2_fixed, the fixed-gate second stage of make baseline's copy; shrike_pair_ab, shrike_stage2_ab, shrike_replica_ab, shrike_core_ab and shrike_amp_ab, the class-AB variant; shrike_stage2_ab_fixed, its fixed-gate copy |
-| benches/ | plain ngspice decks: ac, loop, slew, step, offset, supply, startup, noise, psrr, cmrr, out_range, wakeup, headroom, core_ac (the core alone), model (the model's block simulations), thd and drive (both macros into loads); benches/ab/: the variant's decks, the class-A ones copied by make_ab.py and its own (loop_hl, ac_10k, out_range_inv, headroom, disable, tracking) |
+| benches/ | plain ngspice decks: ac, loop, slew, step, offset, supply, startup, noise, psrr, cmrr, out_range, wakeup, headroom, core_ac (the core alone), model (the model's block simulations), thd and drive (both macros into loads), loop_cl (the follower's loop against its load capacitance) and zero_op (the compensation's operating point, schematic); benches/ab/: the variant's decks, the class-A ones copied by make_ab.py and its own (loop_hl, ac_10k, out_range_inv, headroom, disable, tracking, zero_op) |
 | layout/ | draw.py (the drawing steps and the assembly of a reference and a core), one klayout.db script a drawn cell (shrike_bias, shrike_core, shrike_core_ab, shrike_fb), and shrike_amp.py and shrike_amp_ab.py, which assemble the two macros |
 | shrike/ | Python: extract (phase margin and settling extractors, the benches' post scripts), model (the model, its bench and `make model`), corners and sim (`make sim`), baseline, grid, results (the tables above), lef (the LEF abstracts), antenna (`make antenna`), distortion (THD by correlation over whole periods) |
 | tests/ | pytest; tests/cases: the planted faults that signoff's faults check applies to a copy |
-| signoff/ | shrike.toml (every row, every block extracted), shrike_bias.toml, shrike_core.toml, shrike_fb.toml, shrike_amp.toml, shrike_core_ab.toml and shrike_amp_ab.toml (drc, lvs, pex and a row of each drawn cell), shrike_margins.toml and shrike_cross.toml (margins and crossings), shrike_ab.toml, shrike_ab_cross.toml and shrike_ab_margins.toml (the class-AB variant), shrike.limits.toml (the specification's locked limits), pending |
-| doc/ | datasheet.rst, design_review.rst (each design-review finding, its failing case and the test that covers it), failures.md, plots.py and the plots it makes, ab_load.py with ab_compare.toml and what it makes (ab_load.rst, thd_load.png), ab_extraction.py and the table it makes (ab_extraction.rst), the layouts' pictures, attempts/ (records of attempts on rows that stay unmet) |
+| signoff/ | shrike.toml (every row, every block extracted), shrike_bias.toml, shrike_core.toml, shrike_fb.toml, shrike_amp.toml, shrike_core_ab.toml and shrike_amp_ab.toml (drc, lvs, pex and a row of each drawn cell), shrike_margins.toml and shrike_cross.toml (margins and crossings), shrike_ab.toml, shrike_ab_cross.toml and shrike_ab_margins.toml (the class-AB variant), shrike_cl.toml and shrike_ab_cl.toml (each macro against load capacitance), shrike.limits.toml (the specification's locked limits), pending |
+| doc/ | datasheet.rst, design_review.rst (each design-review finding, its failing case and the test that covers it), failures.md, plots.py and the plots it makes, ab_load.py with ab_compare.toml and what it makes (ab_load.rst, thd_load.png), ab_extraction.py and the table it makes (ab_extraction.rst), cl_load.py with cl_load.toml and what it makes (cl_load.rst, cl_load.png), the layouts' pictures, attempts/ (records of attempts on rows that stay unmet) |
