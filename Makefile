@@ -21,7 +21,7 @@ $(foreach goal,$(filter sim model baseline,$(MAKECMDGOALS)),\
 	$(eval ARGS_$(goal) := $(call ARGS_CHECK,$(goal)))\
 	$(if $(filter-out ok,$(ARGS_$(goal))),$(error $(ARGS_$(goal)))))
 
-.PHONY: sim test pytest signoff gds layout antenna layout-png baseline model grid plots ab-benches ab-load clean
+.PHONY: sim test pytest signoff gds layout antenna layout-png baseline model grid plots ab-benches ab-load cl-load clean
 
 # The Python environment: the packages that the project imports, from PyPI.
 $(VENV)/.ready: requirements.txt
@@ -105,6 +105,10 @@ ab-benches:
 # the datasheet's figures of both macros into resistive loads: doc/ab_load.rst, doc/thd_load.png
 ab-load: $(VENV)/.ready gds
 	python3 -m doc.ab_load -j 2
+
+# the datasheet's figures of both macros against load capacitance: doc/cl_load.rst, doc/cl_load.png
+cl-load: $(VENV)/.ready gds
+	python3 -m doc.cl_load -j 3
 
 clean:
 	rm -rf build
