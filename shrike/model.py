@@ -29,6 +29,7 @@ FINAL_WINDOW = 100e-9  # s, the final value's window at the record's end
 NOISE_BAND = (10.0, 100e6)  # Hz, output noise integrated over the .noise sweep
 RANGE_ERROR = 5e-3  # V, the error that bounds the input and output ranges
 SUPPLY_SHIFT = 0.02  # the follower's supply current move that bounds the input range
+SUPPLY_TREND = (0.4, 0.6)  # V of input, where the supply current's trend is fitted
 LIVE_IDD = 20e-6  # A, least supply of a live amplifier, about I_B = 1 uA at 20 x I_B
 FOLLOW_FROM, FOLLOW_TO = 0.2, 0.6  # V, the follower's rising edge in the block simulations
 SHAPE_WINDOW = 200e-9  # s, of the follower's edge that the pair's limit is fitted to
@@ -616,14 +617,19 @@ def fit(folder: Path, op: dict, node_p: bool = False) -> tuple[Model, dict]:
     vn_white, corner = noise_fit(noise[:, 0], noise[:, 1])
 
     # the input range ends where the follower errs or where its tail current starves, which
-    # a DC error alone hides: a starved pair still follows at DC, with no bandwidth
+    # a DC error alone hides: a starved pair still follows at DC, with no bandwidth. The
+    # supply's straight trend around mid-input is no starving (the variant's I_q follows OUT),
+    # so the current is judged against that line
     inputs = read_wrdata(folder / "model_in_range.dat")
     if inputs.shape[1] != 4:
         raise ModelError("model_in_range.dat needs the time, the input, V(OUT) and I(VDD) of the "
                          "follower's ramp")
     _, vin_sweep, follow, supply = inputs.T
-    supply_mid = np.interp(0.5, vin_sweep, supply)
-    starved = np.abs(supply / supply_mid - 1) / SUPPLY_SHIFT * RANGE_ERROR
+    mid = (vin_sweep >= SUPPLY_TREND[0]) & (vin_sweep <= SUPPLY_TREND[1])
+    if mid.sum() < 3:
+        raise ModelError("the follower's ramp does not cover the supply's trend around mid-input")
+    trend = np.polyval(np.polyfit(vin_sweep[mid], supply[mid], 1), vin_sweep)
+    starved = np.abs(supply / trend - 1) / SUPPLY_SHIFT * RANGE_ERROR
     follow_error = np.abs(follow - vin_sweep - (op["vfollow"] - 0.2))
     in_low, in_high = span(vin_sweep, np.maximum(follow_error, starved), 0.5)
     outputs = read_wrdata(folder / "model_out_range.dat")

@@ -184,7 +184,7 @@ def test_bad_arguments_exit_before_any_simulation(capsys):
     assert len(lines) == 3 and all(line.startswith("make model: ") for line in lines)
 
 
-def write_blocks(folder, supply_drop_from=0.8, node_p=False):
+def write_blocks(folder, supply_drop_from=0.8, node_p=False, supply_slope=0.0):
     # a known amplifier: A = 2000/((1 + s/8 kHz)(1 + s/25 MHz)), a divider of 0.5 with its pole
     # at 40 MHz, 2 ns of lag at the input, and in the variant P over X 3/(1 + s/1 MHz)
     s = control.TransferFunction.s
@@ -206,6 +206,7 @@ def write_blocks(folder, supply_drop_from=0.8, node_p=False):
     sweep = np.arange(0, 2.0001, 0.04)
     time = sweep / 2.0 * 200e-6
     supply = np.where(sweep > supply_drop_from, -180e-6 * 0.9, -180e-6)
+    supply = supply * (1 + supply_slope * (sweep - 0.5))
     np.savetxt(folder / "model_in_range.dat", np.column_stack([time, sweep, sweep + 1e-4, supply]))
     sweep = np.arange(0, 0.9001, 0.02)
     time = sweep / 0.9 * 200e-6
@@ -264,6 +265,13 @@ def test_a_starved_tail_ends_the_input_range(tmp_path):
     write_blocks(tmp_path, supply_drop_from=0.6)
     amp, _ = m.fit(tmp_path, m.read_log(LOG))
     assert amp.in_high == pytest.approx(0.6)
+
+
+def test_a_supply_that_follows_out_starves_nothing(tmp_path):
+    # the variant's I_q moves with OUT, 10 % a volt: only the drop at 0.8 V ends the range
+    write_blocks(tmp_path, supply_slope=0.1)
+    amp, _ = m.fit(tmp_path, m.read_log(LOG))
+    assert (amp.in_low, amp.in_high) == pytest.approx((0.0, 0.8))
 
 
 @pytest.mark.parametrize("name", ["model_in_range.dat", "model_out_range.dat"])
