@@ -270,23 +270,37 @@ Before the variant had its own replica, the class-A replica on I_B left its spre
 The model
 ---------
 
-shrike/model.py is a behavioural model of the amplifier in its gain-2 loop. Its open loop is
+shrike/model.py is a behavioural model of each macro in its gain-2 loop, whose equations its
+docstring gives. The amplifier, from INP - INN to OUT, and the divider, from OUT to FB, are
 
-    A(s) = A0 (1 - s/z) / ((1 + s/p1) (1 + s/p2))
+    A(s) = A0 (1 - s/z) / ((1 + s/p1) (1 + s/p2))        H(s) = beta / (1 + s/pf)
 
-and the loop closes at beta = FB/OUT of the divider. The pair's current saturates as in weak
-inversion, so the dominant node moves at SR tanh(GBW e / SR), with SR the rising or the falling
-slew rate and e = INP + Vos - beta OUT the error. Its parameters come from block simulations
-that its command bench (benches/model.sp, through ``python3 -m shrike.model bench``) runs at the
-same corner with the extracted reference, core and divider:
+The input reaches the pair late by tau_in. The pair's current saturates at the slew rate of the
+edge, SR, with a knee of its own: the dominant node moves at SR sat(GBW e2 / SR), sat(u) = u /
+(1 + |u|^n)^(1/n), with e2 the error e = INP + Vos - FB through p2. Slow terms add to the error
+what the bias lines (PB, and in the variant VBN and VBP) and node P give while they recover, -
+sum of k_i (FB - x_i) with x_i' = (FB - x_i)/tau_i, which the loop carries to OUT as the tail
+after the overshoot. In the variant, M7's gate P follows X through the floating control with a
+pole of its own, pp; its term has the time constant 1/(2 pi pp) and gives the closed loop that
+pole and a zero zp = pp/(1 + k_P) (design review T5). Every parameter comes from block
+simulations that its command bench (benches/model.sp and its class-AB copy, through ``python3 -m
+shrike.model bench``) runs at the same corner with the extracted reference, core and divider:
 
-- A0, p1, p2 and z from the gain-2 loop gain T, with the divider driving the real INN, so the
-  pole of R1 || R2 with C_INN is in it. The fit matches 1/(1 + T), the function through which
-  the settling error passes, up to 4 times the crossover. The output pole and the replica's
-  zero nearly cancel, so p2 stands for what is left near the crossover (R_Z C_X, the mirror and
-  the divider's pole), and z for the residual lag beyond it.
+- pf from FB over OUT with the divider on the real INN (R1 || R2 with C_INN).
+- A0, p1, p2 and z from the gain-2 loop gain T, with pf known. The fit matches 1/(1 + T), the
+  function through which the settling error passes, up to 4 times the crossover. The output
+  pole and the replica's zero nearly cancel, so p2 stands for what is left near the crossover
+  (R_Z C_X and the mirror), and z for the residual lag beyond it.
+- tau_in from the phase of the closed loop measured from the input's driver (2 kohm) at 100 to
+  300 kHz.
 - SR on each edge, the steepest slope of a follower stepping 0.2 to 0.6 V and back into the
-  same load.
+  same load, and n, the knee that follows that follower's first 200 ns best.
+- pp, in the variant, from P over X: g/(1 + s/pp) fitted up to 4 times the crossover.
+- The slow terms' time constants and gains. In class A they fill what the model's linear gain-2
+  step lacks of the step of the measured closed loop (its AC response) from 100 to 700 ns. The
+  variant's tail is a large-signal one: X dips about 28 mV while OUT slews (tt, design failures,
+  section 44), and P follows it and comes back slowly, which the small-signal loop does not show; its terms fill what the model's
+  follower step lacks of the transistors' follower step from 60 to 700 ns after the edge.
 - Vos, the systematic input offset at INP 0.40 V.
 - Input noise density, vn^2 (1 + f_c/f), through the 1 kHz and 100 kHz points of the gain-2
   circuit's .noise (the divider's own noise included).
@@ -296,46 +310,87 @@ same corner with the extracted reference, core and divider:
   because under the sign-off's simulator settings every point of a sweep restarts with gmin
   stepping.
 
-The same bench runs the transistor step (as the step bench) and prints the model's settling
-time against it. The CI run on commit 3f31c46:
+The transistor step at gain 2 (0.15 to 0.40 V at INP, as the step bench) is not among them: the
+same bench runs it and prints the model's settling time against it. ``signoff sim
+signoff/shrike.toml model`` and ``signoff sim signoff/shrike_ab.toml model`` at the five corners
+on commit ab2ec70:
 
-========  ===========  ============  =======  ========  ======  ======  =========  =========
-corner    model (ns)   transistors   error    A0 (dB)   GBW     p2      z          SR +/-
-                       (ns)                             (MHz)   (MHz)   (MHz)      (V/us)
-========  ===========  ============  =======  ========  ======  ======  =========  =========
-tt        119.1        106.8         11.5 %   69.9      15.3    21.4    76.9       12.9/16.0
-ss_cold   152.5        148.9         2.4 %    69.0      11.8    19.9    70.3       7.6/12.0
-ss_hot    116.9        111.3         5.1 %    69.4      19.3    22.1    78.5       20.7/23.6
-ff_cold   93.4         102.8         9.2 %    69.9      20.9    24.9    84.5       14.7/17.6
-ff_hot    145.7        131.8         10.6 %   69.0      11.8    18.2    73.7       11.8/14.1
-========  ===========  ============  =======  ========  ======  ======  =========  =========
+shrike_amp:
 
-The model's error stays within the specification's 15 % at every corner. It settles later
-than the transistors at four corners, because the tanh transfer leaves it a little slower out of
-the slew than the pair, and 9 % earlier at ff_cold. Its settled output lies within 0.054 % of
-2 x 0.40 V at every corner, as do the transistors'. A0 is 3.4 to 3.8 dB under the ac bench's
-because the divider loads OUT and OUT sits at 0.8 V. Its output noise from 10 Hz to 100 MHz is
-158 to 258 uV rms against 179 to 300 uV from the transistors' .noise, 11 to 14 % low, since
-the model's density is white with a flicker corner while the circuit's rises beyond the loop's
-bandwidth.
+========  ===========  ============  =======  ========  ======  ======  ======  ======  =========
+corner    model (ns)   transistors   error    A0 (dB)   GBW     p2      pf      tau_in  SR +/-
+                       (ns)                             (MHz)   (MHz)   (MHz)   (ns)    (V/us)
+========  ===========  ============  =======  ========  ======  ======  ======  ======  =========
+tt        107.1        106.8         0.33 %   69.9      15.3    65.9    24.8    2.79    12.9/16.0
+ss_cold   150.5        148.9         1.10 %   69.0      11.8    48.3    24.4    2.14    7.6/12.0
+ss_hot    109.3        111.3         1.72 %   69.4      19.3    77.5    25.2    2.84    20.7/23.6
+ff_cold   102.2        102.8         0.59 %   69.9      20.9    61.7    31.0    2.11    14.7/17.6
+ff_hot    129.3        131.8         1.87 %   69.0      11.8    70.1    20.0    3.55    11.8/14.1
+========  ===========  ============  =======  ========  ======  ======  ======  ======  =========
+
+shrike_amp_ab:
+
+========  ===========  ============  =======  ========  ======  ======  ======  ======  =========
+corner    model (ns)   transistors   error    A0 (dB)   GBW     p2      pf      pp      SR +/-
+                       (ns)                             (MHz)   (MHz)   (MHz)   (MHz)   (V/us)
+========  ===========  ============  =======  ========  ======  ======  ======  ======  =========
+tt        105.0        113.9         7.81 %   75.5      15.2    65.8    24.9    0.90    14.4/14.0
+ss_cold   140.7        128.4         9.64 %   78.5      11.8    57.1    24.5    0.50    8.9/10.7
+ss_hot    102.6        93.9          9.32 %   73.9      19.0    65.8    25.3    1.10    22.5/21.3
+ff_cold   82.4         82.0          0.56 %   75.8      20.6    68.6    31.1    1.10    16.5/16.2
+ff_hot    123.1        133.7         7.95 %   72.1      11.8    61.4    20.0    0.95    13.2/12.3
+========  ===========  ============  =======  ========  ======  ======  ======  ======  =========
+
+Class A's model is within 1.9 % of its transistors at every corner (row model_settling_5pct of
+shrike.toml; the specification's row allows 15 %). Before this revision it was within 2.4 to
+11.5 %: the divider's pole sat in the forward path, the pair's knee was a fixed tanh, and nothing
+followed the tail after the overshoot (design failures, section 43). Its slow terms stay small
+(gains under 0.01, time constants 20 to 210 ns).
+
+The variant's model is within 9.7 %: inside the specification's 15 % (row model_settling of
+shrike_ab.toml), not inside the 5 % of row model_settling_5pct (a stretch row, pending). It
+settles early at tt and ff_hot and late at ss_cold and ss_hot; three attempts are recorded in
+design failures, section 44. Node P's pole lies at 0.50 to 1.10 MHz, P moving 3.35 times X at
+low frequencies at tt (the second stage's comment has it at about 5 MHz), and the zero that its
+term puts lies within 0.6 % of it: a doublet that the closed loop barely sees, while the bias
+lines' terms (gains 0.01 to 0.06, time constants 20 to 80 ns) carry the tail. Both models' settled
+outputs lie within 0.14 % of 2 x 0.40 V, as do the transistors'. A0 is 3.4 to 3.8 dB (class A)
+under the ac bench's because the divider loads OUT and OUT sits at 0.8 V. Output noise from 10
+Hz to 100 MHz is 3 to 6 % (class A) and 5 to 9 % (the variant) under the transistors' .noise,
+since the model's density is white with a flicker corner while the circuit's rises beyond the
+loop's bandwidth.
 
 ``make model GAIN=2 VSTEP=0.5 CORNER=ff`` (ff, 1.8 V, 27 C, res and cap typical) runs the
-block simulations at that corner first and prints, on commit 67e17d2:
+block simulations at that corner first and prints, on commit 8804438:
 
 ::
 
-    model.input_v = 0.15 to 0.65 V  (model, fitted with the core extracted)
-    model.settled_v = 1.29937 V  (model, fitted with the core extracted)
-    model.error_mv = -0.6304 mV  (model, fitted with the core extracted; against 2 x 0.65 V)
-    model.error_pct = -0.04849 %  (model, fitted with the core extracted)
-    model.settle_ns = 156.7 ns  (model, fitted with the core extracted; to 0.1 % of its final value)
-    model.out_noise_uv = 202.6 uV  (model, fitted with the core extracted; rms, 10 Hz to 100 MHz)
+    model.input_v = 0.15 to 0.65 V  (model of shrike_amp, fitted with the core extracted)
+    model.settled_v = 1.29937 V  (model of shrike_amp, fitted with the core extracted)
+    model.error_mv = -0.6305 mV  (model of shrike_amp, fitted with the core extracted; against 2 x 0.65 V)
+    model.error_pct = -0.0485 %  (model of shrike_amp, fitted with the core extracted)
+    model.settle_ns = 143.7 ns  (model of shrike_amp, fitted with the core extracted; to 0.1 % of its final value)
+    model.out_noise_uv = 221.5 uV  (model of shrike_amp, fitted with the core extracted; rms, 10 Hz to 100 MHz)
+
+``make model VARIANT=ab`` fits the variant's model from its own blocks at tt and prints, on the
+same commit:
+
+::
+
+    model.input_v = 0.15 to 0.4 V  (model of shrike_amp_ab, fitted with the core extracted)
+    model.settled_v = 0.799966 V  (model of shrike_amp_ab, fitted with the core extracted)
+    model.error_mv = -0.034 mV  (model of shrike_amp_ab, fitted with the core extracted; against 2 x 0.4 V)
+    model.error_pct = -0.00425 %  (model of shrike_amp_ab, fitted with the core extracted)
+    model.settle_ns = 105 ns  (model of shrike_amp_ab, fitted with the core extracted; to 0.1 % of its final value)
+    model.out_noise_uv = 303.7 uV  (model of shrike_amp_ab, fitted with the core extracted; rms, 10 Hz to 100 MHz)
 
 GAIN must be 1 or more. A GAIN other than 2 closes the same open loop, measured with the
 product's 80 kohm divider, at beta = 1/GAIN, which the command says. A step whose input or
 settled output leaves the ranges above is refused with the reason, not answered linearly: at
 the same corner, GAIN=4 VSTEP=0.5 gives "the output at 2.597 V lies outside the output range,
-0.0441 V to 1.78 V" and exit status 1.
+0.0441 V to 1.78 V" and exit status 1 (make's 2), on the same commit. make checks VARIANT,
+CORNER, VDD, TEMP, GAIN and VSTEP before it builds or simulates anything: ``make model
+VARIANT=abc`` stops with one line and exit status 2.
 
 PVT grid
 --------
@@ -625,3 +680,6 @@ Known limits
   ss_cold, and its gain into 10 kohm 2.5 dB above the 60 dB row at ff_hot.
 - The headroom and tracking rows of shrike_amp_ab are of its schematic core, since their benches
   read devices by name.
+- shrike_amp_ab's model settles within 9.64 % of its transistors at worst (ss_cold), inside the
+  specification's 15 % but not the 5 % of its stretch row; class A's is within 1.87 % (The model;
+  design failures, section 44).

@@ -693,3 +693,85 @@ were found while drawing the core; T4 is the plan's.
      - thd_10pct (-60.54 dB), gain_10k_10pct (62.53 dB) and ugb_heavy_10pct (10.06 MHz) of
        shrike_ab.toml missed and pending; x_ugb_heavy of shrike_ab_cross.toml 9.38 MHz at worst,
        pending. Antenna: ``make antenna``, 0 violations on shrike_core_ab and shrike_amp_ab.
+
+Review of revision 3: the views a user reads
+--------------------------------------------
+
+Part F of the plan: the model of both macros, the make targets' variables, and the followers
+against load capacitance. The runs named here are ``signoff sim signoff/shrike.toml model`` and
+``signoff sim signoff/shrike_ab.toml model`` at the five corners on commit ab2ec70, the faults
+check of shrike_ab.toml (``signoff run signoff/shrike_ab.toml --only faults``) on the working
+tree that became that commit, before its guard on the model's time step, and ``make cl-load`` on
+commit 0173677.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and what it showed
+   * - M6
+     - The model missed the transistors' gain-2 settling by 11.5 % at tt (2.4 to 11.5 % over the
+       corners, the CI run of commit 3f31c46): the divider's pole sat in the forward path, the
+       pair's knee was a fixed tanh and nothing followed the tail after the overshoot.
+     - medium
+     - The divider's pole in the feedback path, the input's lag, the knee fitted to the
+       follower's edge, and two slow terms fitted to the measured closed loop's tail (design
+       failures, section 43). The Mz and Cc doublet, the plan's first candidate, is not needed:
+       the fitted slow terms stay under 0.01 in gain.
+     - Row model_settling_5pct of shrike.toml: 0.33 to 1.87 %, met at the five corners. The
+       specification's model_settling (15 %) and model_gain_error rows; the planted fault
+       fb_segment (model_gain_error) in CI.
+   * - T5
+     - The variant's model carried no pole at P: with class A's fit it settles 16.4 % early at
+       tt.
+     - medium
+     - Node P's pole measured from P over X (0.50 to 1.10 MHz) and its zero fitted with the
+       bias lines' terms to the follower's large step, whose tail is large-signal (design
+       failures, section 44). Three attempts miss 5 %; the best is kept.
+     - Row model_settling of shrike_ab.toml (15 %): 0.56 to 9.64 %, met; model_settling_5pct
+       (stretch): 9.64 % at ss_cold, missed and pending. The planted fault ab_model_tail (the
+       class-A fit in the variant) is caught by model_settling at tt, 16.37 %.
+   * - T4
+     - A change of part F to a cell reopens Mz and the layout.
+     - medium
+     - Part F changes no cell: the model's node P comes from the bench (benches/ab/model.sp
+       probes the extracted core's net), not from a label or a device.
+     - ``git diff 9e15638`` (the revision's start) touches nothing under cells/ or layout/.
+   * - F1
+     - The second stage's comment puts P's pole at about 5 MHz; the model bench measures it at
+       0.50 to 1.10 MHz (0.90 MHz at tt), with P moving 2.2 to 5.7 times X at low frequencies.
+     - low
+     - None in this revision, which changes no cell (T4): the comment stays until the cell is
+       next opened, and the datasheet gives the measured figures.
+     - The variant's model bench at the five corners (pp_mhz and p_gain).
+   * - F2
+     - make model took no VARIANT, and a bad VARIANT, CORNER, GAIN or VSTEP reached the block
+       simulations' set-up before it was refused.
+     - low
+     - make model VARIANT=ab fits the variant from its own blocks. make sim, make model and make
+       baseline check their variables as make reads the Makefile (shrike/make_args.py): one line
+       and exit status 2 before anything is built or simulated.
+     - tests/test_make_args.py runs make on a copy holding only the Makefile and the checker: a
+       bad variable stops it with one line, status 2 and no build folder.
+   * - F3
+     - R_Z is set for 2 pF: beyond about 3.4 pF at tt the zero no longer sits on the output
+       pole, and the phase margin falls.
+     - medium
+     - None in this revision (design failures, section 45); the datasheet gives the largest
+       loads at 45 and 55 deg at each corner.
+     - ``make cl-load``: class A keeps 45 deg up to 13.9 pF (ff_cold), the variant up to 18.9 pF
+       (ss_hot). Stretch rows cl_pm45, cl_pm55 and cl_ugb of shrike_cl.toml and shrike_ab_cl.toml
+       missed and pending; their binding rows (2 pF) met.
+   * - F4
+     - make model VARIANT=ab refused the specification's step: the model's input range ended at
+       0.296 V at tt, where the follower's supply had moved 2 %, the slope of the variant's
+       I_q with OUT and no starving.
+     - medium
+     - The supply is judged against its straight trend around mid-input (design failures,
+       section 46).
+     - tests/test_model.py (a supply that follows OUT starves nothing); make model VARIANT=ab
+       at tt and ss_cold on commit 8804438 (datasheet, The model).

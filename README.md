@@ -232,6 +232,7 @@ On a fresh machine, from the project's root:
     make antenna                  # Magic's antenna rules on every drawn cell
     make test                     # the test command: pytest, the layout, every configuration
     make model GAIN=2 VSTEP=0.5 CORNER=ff
+    make model VARIANT=ab         # the class-AB variant's model, fitted from its own blocks
     make baseline                 # phase-margin spread, product against a fixed-gate copy
     make baseline VARIANT=ab      # the same for the class-AB variant
     make grid                     # loop and step at 40 PVT points
@@ -244,10 +245,12 @@ On a fresh machine, from the project's root:
 pytest and klayout from PyPI), draws the blocks, and prints each figure tagged schematic or
 extracted (the core's view). CORNER is a corner of the limits (tt, ss_cold, ss_hot, ff_cold,
 ff_hot) or a bare process (tt, ss, ff, sf, fs; res and cap typical, 1.8 V and 27 C unless VDD
-and TEMP are given); an unknown name is refused. The rows' figures print first, each
-with its unit, and the bench's other figures after. make sim and make baseline take VARIANT=ab
-for the class-AB variant, and VARIANT empty or a for class A. Any other VARIANT is refused with a
-one-line error and exit status 2 before any simulation runs. `make gds` draws every block into
+and TEMP are given). The rows' figures print first, each with its unit, and the bench's other
+figures after. make sim, make model and make baseline take VARIANT=ab for the class-AB variant,
+and VARIANT empty or a for class A. make checks the variables that the goal reads (VARIANT,
+CORNER, VDD, TEMP, GAIN, VSTEP) as it reads the Makefile, through shrike/make_args.py: an
+unknown or bad one stops it with a one-line error and exit status 2 before anything is built or
+simulated. `make gds` draws every block into
 build/gds/, assembles each core with the reference into its macro (shrike_core into shrike_amp,
 shrike_core_ab into shrike_amp_ab) and writes the LEF abstracts of the macros and of shrike_fb
 into build/lef/. `make layout-png` redraws the layouts' pictures in doc/.
@@ -255,7 +258,11 @@ into build/lef/. `make layout-png` redraws the layouts' pictures in doc/.
 `make model` fits the Python model of errors and noise from block simulations at CORNER
 (its default is tt, GAIN 2 and VSTEP 0.25 V, the input step from 0.15 V) and prints its
 settled output, its error against GAIN times the input and its settling time, each tagged
-model. `make baseline`, `make grid` and `make plots` record what doc/datasheet.rst quotes.
+with the macro and the core's view; VARIANT=ab fits the variant's model, with node P's pole,
+from its own blocks. Against the transistors' gain-2 step at the five corners the model settles
+within 0.33 to 1.87 % (class A) and 0.56 to 9.64 % (the variant), against the specification's
+15 % (`signoff sim` of the model bench on commit ab2ec70; rows model_settling_5pct of shrike.toml,
+met, and of shrike_ab.toml, a stretch row that is missed and stands in `signoff/pending`). `make baseline`, `make grid` and `make plots` record what doc/datasheet.rst quotes.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen, the sky130A kit under
 $PDK_ROOT, and `signoff`, the project's sign-off. `make test` runs `signoff run` on every
@@ -270,7 +277,7 @@ signed off.
 | cells/ | one block a file, hand-written SPICE: shrike_bias (reference), shrike_pair, shrike_stage2, shrike_replica, shrike_core, shrike_fb (gain-2 divider), shrike_amp (the macro); shrike_stage2_fixed, the fixed-gate second stage of make baseline's copy; shrike_pair_ab, shrike_stage2_ab, shrike_replica_ab, shrike_core_ab and shrike_amp_ab, the class-AB variant; shrike_stage2_ab_fixed, its fixed-gate copy |
 | benches/ | plain ngspice decks: ac, loop, slew, step, offset, supply, startup, noise, psrr, cmrr, out_range, wakeup, headroom, core_ac (the core alone), model (the model's block simulations), thd and drive (both macros into loads), loop_cl (the follower's loop against its load capacitance) and zero_op (the compensation's operating point, schematic); benches/ab/: the variant's decks, the class-A ones copied by make_ab.py and its own (loop_hl, ac_10k, out_range_inv, headroom, disable, tracking, zero_op) |
 | layout/ | draw.py (the drawing steps and the assembly of a reference and a core), one klayout.db script a drawn cell (shrike_bias, shrike_core, shrike_core_ab, shrike_fb), and shrike_amp.py and shrike_amp_ab.py, which assemble the two macros |
-| shrike/ | Python: extract (phase margin and settling extractors, the benches' post scripts), model (the model, its bench and `make model`), corners and sim (`make sim`), baseline, grid, results (the tables above), lef (the LEF abstracts), antenna (`make antenna`), distortion (THD by correlation over whole periods) |
+| shrike/ | Python: extract (phase margin and settling extractors, the benches' post scripts), model (the model, its bench and `make model`), corners and sim (`make sim`), make_args (the make targets' variables, checked as make reads the Makefile), baseline, grid, results (the tables above), lef (the LEF abstracts), antenna (`make antenna`), distortion (THD by correlation over whole periods) |
 | tests/ | pytest; tests/cases: the planted faults that signoff's faults check applies to a copy |
 | signoff/ | shrike.toml (every row, every block extracted), shrike_bias.toml, shrike_core.toml, shrike_fb.toml, shrike_amp.toml, shrike_core_ab.toml and shrike_amp_ab.toml (drc, lvs, pex and a row of each drawn cell), shrike_margins.toml and shrike_cross.toml (margins and crossings), shrike_ab.toml, shrike_ab_cross.toml and shrike_ab_margins.toml (the class-AB variant), shrike_cl.toml and shrike_ab_cl.toml (each macro against load capacitance), shrike.limits.toml (the specification's locked limits), pending |
 | doc/ | datasheet.rst, design_review.rst (each design-review finding, its failing case and the test that covers it), failures.md, plots.py and the plots it makes, ab_load.py with ab_compare.toml and what it makes (ab_load.rst, thd_load.png), ab_extraction.py and the table it makes (ab_extraction.rst), cl_load.py with cl_load.toml and what it makes (cl_load.rst, cl_load.png), the layouts' pictures, attempts/ (records of attempts on rows that stay unmet) |

@@ -604,3 +604,68 @@ Every row holds on the extracted core; the phase-margin spread is 8.3 deg on the
 - Cause: not separated. The extracted core runs at a lower I_q than its schematic did (section
   40) and adds the wiring capacitance of OUT and X.
 - Fix: none kept. The row stays in signoff/pending with the records of section 32.
+
+## 43. The model missed the transistors' gain-2 settling by up to 11.5 %
+
+- Seen: the model's settling time against the transistors' at gain 2, 2.4 to 11.5 % over the
+  five corners (11.5 % at tt), in the CI run of commit 3f31c46, within the specification's 15 %
+  but not within the 5 % of design review M6.
+- Cause: three parts of the model that its fit could not see. The divider's pole (R1 || R2 with
+  INN's capacitance, 20 to 31 MHz) was lumped into the amplifier's p2, ahead of the pair's
+  limit, where in the circuit it lies after OUT; the pair's knee was a fixed tanh, softer than
+  the one that the follower's edge asks for at every corner (n 2.9 to 12 below); and nothing in
+  the model followed the slow tail after the overshoot, which the two poles and the zero of the
+  loop-gain fit leave out.
+- Fix: the divider's pole measured on its own (FB over OUT) and put in the feedback path, the
+  input's lag read off the closed loop from the input's driver, the knee's sharpness n fitted to
+  the follower's edge (2.9 to 12), and two slow terms fitted to the tail of the measured closed
+  loop's gain-2 step. `signoff sim signoff/shrike.toml model` at the five corners on commit
+  ab2ec70: 0.33 to 1.87 %, and row model_settling_5pct is met.
+
+## 44. The variant's model misses 5 % (attempts 1 to 3)
+
+- Seen: with the class-A fit, the variant's model settles 16.4 % early at tt (4.0 to 16.4 % over
+  the five corners; `signoff sim signoff/shrike_ab.toml model` on the working tree of commit
+  9e15638).
+- Cause: the variant's tail after a large step is not the small-signal one. In ngspice on the
+  tt run's deck, the 0.5 V step leaves 1.4 per mille of the step at 120 ns, where 20 mV steps at
+  either end of the input range leave 0.5. While OUT slews, X dips 28 mV; P, which follows X
+  through the floating control with its own pole (0.90 MHz at tt), follows it and comes back
+  over about 50 ns after the slew, so M7's current errs while it does.
+- Attempts: (1) node P as a pole and zero in the forward path, fitted within the loop gain: the
+  fit pushed p2 to its bound and the model's step did not end at ss_hot; (2) P's pole measured
+  from P over X, its zero and the bias lines fitted to the small-signal tail: 4.0 to 16.4 %;
+  (3) the same terms fitted to the follower's large step: 0.56 to 9.64 %. Records:
+  doc/attempts/ab_model_settling_1.md to _3.md.
+- Fix: attempt 3 kept. Row model_settling of shrike_ab.toml (15 %) is met at 9.64 % (ss_cold);
+  row model_settling_5pct (stretch) is missed and stands in signoff/pending. Attempt 2's fit is
+  the planted fault ab_model_tail, which model_settling catches at tt. The model would need X
+  and P as states of their own, with the output stage's transconductances, to follow the
+  variant's large-signal tail.
+
+## 45. The phase margin against load capacitance
+
+- Seen: `make cl-load` on commit 0173677: the class-A follower keeps 45 deg only up to 13.9 pF
+  and 55 deg up to 7.9 pF at ff_cold (38.8 deg at 20 pF); the variant keeps 45 deg up to 18.9 pF
+  and 55 deg up to 8.1 pF at ss_hot (44.4 deg at 20 pF); at ss_cold UGB falls under 10 MHz
+  between 10 and 15 pF (class A) and between 7 and 10 pF (the variant).
+- Cause: R_Z is set by the replica for 2 pF. The output pole falls with the load while the zero
+  stays, so beyond 3.4 pF at tt the zero no longer lifts the pole's phase (datasheet, Load
+  capacitance).
+- Fix: none in this revision; the compensation stays set for the specification's 2 pF. The
+  stretch rows cl_pm45, cl_pm55 and cl_ugb of both load configurations stand in signoff/pending
+  with their worst figures. A load beyond the datasheet's table needs a series resistor at OUT
+  or a larger Cc, which is the user's choice.
+
+## 46. make model VARIANT=ab refused the specification's step
+
+- Seen: `make model VARIANT=ab` at tt on commit a934dfc answered "the input at 0.15 V lies
+  outside the input range, 0.296 V to 0.712 V" and gave no figures, though the transistors
+  settle from that input (row settling of shrike_ab.toml).
+- Cause: the model's input range ended where the follower's supply current moved 2 % from its
+  value at 0.5 V, a test of a starving tail. The variant's supply holds the output stage's I_q,
+  which moves with OUT, about 1 % each 100 mV at tt, so the test read the slope as starving.
+- Fix: the supply is judged against its straight trend fitted from 0.4 to 0.6 V of input. The
+  variant's input range reads 0.08 to 0.13 V at its low end over the five corners (the same run's
+  data, fitted again), class A's high end moves up by 0.01 to 0.04 V, and tests/test_model.py
+  holds a supply that follows OUT.
