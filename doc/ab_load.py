@@ -77,13 +77,14 @@ def run(name: str, benches: list[str], corners: list[str], loads: list[str] | No
     return read_lines(out.splitlines(), wanted)
 
 
-def commit() -> str:
+def commit(error: type[Exception] = LoadError) -> str:
+    """The checkout's commit, which the generated files name; error is raised outside git."""
     proc = subprocess.run(["git", "rev-parse", "--short", "HEAD"], stdout=subprocess.PIPE,
                           text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            stdout=subprocess.PIPE, text=True).stdout.strip()
     if proc.returncode != 0:
-        raise LoadError("not a git checkout: the files must name their commit")
+        raise error("not a git checkout: the files must name their commit")
     return proc.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 

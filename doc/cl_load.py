@@ -11,7 +11,6 @@ from __future__ import annotations
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,7 +18,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import NullFormatter
 
-from doc.ab_load import rst_table
+from doc.ab_load import commit, rst_table
 from doc.plots import signoff_sim
 from shrike.results import core_view
 from shrike.sim import parse_items
@@ -211,16 +210,6 @@ def run(name: str, benches: list[str], loads: list[str] | None, schematic: bool,
     return result
 
 
-def commit() -> str:
-    proc = subprocess.run(["git", "rev-parse", "--short", "HEAD"], stdout=subprocess.PIPE,
-                          text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           stdout=subprocess.PIPE, text=True).stdout.strip()
-    if proc.returncode != 0:
-        raise LoadError("not a git checkout: the files must name their commit")
-    return proc.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
 def plot(loop: dict, source: str) -> Path:
     fig = Figure(figsize=(7, 3.2))
     FigureCanvasAgg(fig)
@@ -321,7 +310,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=3, help="cores for signoff sim")
     args = ap.parse_args(argv)
     try:
-        source = commit()
+        source = commit(LoadError)
         loop = run("loop", [f"loop_cl_{v}" for v in MACROS], LOADS, False, LOOP_FIGURES,
                    args.jobs)
         zero = run("zero", [f"zero_{v}" for v in MACROS], None, True, ZERO_FIGURES, args.jobs)

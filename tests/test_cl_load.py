@@ -102,7 +102,7 @@ def test_zero_ratio_is_design_review_r8s_expression_and_the_band_solves_it():
 
 def test_main_refuses_a_failed_run_and_writes_nothing(monkeypatch, tmp_path):
     monkeypatch.setattr(cl_load, "DOC", tmp_path)
-    monkeypatch.setattr(cl_load, "commit", lambda: "abc1234")
+    monkeypatch.setattr(cl_load, "commit", lambda error: "abc1234")
     lines = [f"loop_cl_{v} {c} cl={cl}: ugb_mhz=15, pm_deg=70, p2_mhz=20"
              for v in cl_load.MACROS for c in cl_load.CORNERS for cl in cl_load.LOADS]
     lines[3] = "loop_cl_a tt cl=3p: ngspice: Error: no such vector tloop"
