@@ -700,9 +700,9 @@ Review of revision 3: the views a user reads
 Part F of the plan: the model of both macros, the make targets' variables, and the followers
 against load capacitance. The runs named here are ``signoff sim signoff/shrike.toml model`` and
 ``signoff sim signoff/shrike_ab.toml model`` at the five corners on commit ab2ec70, the faults
-check of shrike_ab.toml (``signoff run signoff/shrike_ab.toml --only faults``) on the working
-tree that became that commit, before its guard on the model's time step, and ``make cl-load`` on
-commit 0173677.
+check of shrike_ab.toml in the CI run on commit 367c580 (the same figures as those
+``signoff sim`` runs, and SIGNOFF PASS for every configuration that passed before), and ``make
+cl-load`` on commit 0173677.
 
 .. list-table::
    :header-rows: 1

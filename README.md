@@ -41,7 +41,7 @@ from the design review and for the datasheet (PSRR, CMRR, output range and wake-
 simulates the extracted reference, core and divider (Magic's extraction of each drawn block,
 capacitance only), as the last three columns say.
 
-The table comes from the whole sign-off run of `.ci/run` (`make test`) on commit 3f31c46.
+The table comes from the whole sign-off run of `.ci/run` (`make test`) on commit 367c580.
 `python3 -m shrike.results --readme README.md` writes it into this file from what that run left
 in build/signoff/shrike/. The limit, worst figure and status of each row are signoff's, from
 spec/table.md, and a row that signoff lists as pending in report.json is marked so. The tt
@@ -60,7 +60,7 @@ figure comes from spec/values.csv, and each block's view from the netlist that t
 | function_tt | at most 500 ns | 106.76 | 106.76 (tt) | met | extracted | extracted | extracted |
 | supply_current | at most 280 uA | 200.07 | 200.07 (tt) | met | extracted | extracted | extracted |
 | startup | at least 1 uA | 10.004 | 6.5062 (ss_cold) | met | extracted | extracted | extracted |
-| model_settling | at most 15 % | 11.526 | 11.526 (tt) | met | extracted | extracted | extracted |
+| model_settling | at most 15 % | 0.32581 | 1.8732 (ff_hot) | met | extracted | extracted | extracted |
 | noise | at most 30 nV/rtHz | 21.628 | 27.633 (ff_hot) | met (stretch) | extracted | extracted | extracted |
 | pm_top | at most 180 deg | 77.325 | 80.633 (ff_hot) | met (stretch) | extracted | extracted | extracted |
 | low_end_loop_gain | at least 40 dB | 60.507 | 53.459 (ff_hot) | met | extracted | extracted | extracted |
@@ -69,6 +69,7 @@ figure comes from spec/values.csv, and each block's view from the netlist that t
 | pm_gain2 | at least 55 deg | 66.048 | 61.358 (ss_hot) | met | extracted | extracted | extracted |
 | reference_ringing | at most 1 crossings | 1 | 1 (tt) | met | extracted | extracted | extracted |
 | model_gain_error | at most 1 % | 0.032625 | 0.05325 (ss_hot) | met | extracted | extracted | extracted |
+| model_settling_5pct | at most 5 % | 0.32581 | 1.8732 (ff_hot) | met | extracted | extracted | extracted |
 | psrr_1k | at least 60 dB | 92.441 | 87.43 (ss_cold) | met | extracted | extracted | extracted |
 | psrr_100k | at least 40 dB | 74.094 | 72.532 (ss_cold) | met | extracted | extracted | extracted |
 | psrr_1k_mismatch | at least 60 dB | 75.769 | 67.724 (tt sample 95) | met | extracted | extracted | extracted |
@@ -90,7 +91,7 @@ the PVT grid.
 Each drawn block has a configuration of kind analog, with drc (KLayout's and Magic's), lvs
 (netgen), pex and one row on that block alone. The macro's configuration also judges its LEF
 abstract and the LEF of the divider. `make antenna` runs Magic's antenna rules on every drawn
-cell and on the macro. The CI run on commit 3f31c46:
+cell and on the macro. The CI run on commit 367c580:
 
 | configuration | row on the block | figure | verdict |
 |---|---|---|---|
@@ -101,7 +102,7 @@ cell and on the macro. The CI run on commit 3f31c46:
 | shrike_core_ab.toml | core_gain of the class-AB core, at least 66 dB | 73.10 dB at worst | SIGNOFF PASS |
 | shrike_amp_ab.toml | THD into 2 kohm at gain 2 of the extracted class-AB macro, at most -60 dB | -60.54 dB at worst (ff_hot) | SIGNOFF PASS |
 
-The last two rows are from their runs on commit d51f862. Each of the reference, the core and the
+The last two rows are from the same run. Each of the reference, the core and the
 class-AB core carries a planted layout fault that lvs catches. Antenna: 0 violations on each of
 the six cells.
 
@@ -135,13 +136,15 @@ headroom, the replica's tracking and the balance of X on D1 at the five corners 
 crossings.
 
 The tables come from `signoff run` of signoff/shrike_ab.toml and signoff/shrike_ab_margins.toml
-on commit d51f862, written here by `python3 -m shrike.results --run build/signoff/shrike_ab
+in the CI run on commit 367c580, written here by `python3 -m shrike.results --run build/signoff/shrike_ab
 --config signoff/shrike_ab.toml --core shrike_core_ab --mark shrike_ab --readme README.md` and
 the same with shrike_ab_margins. Both verdicts are SIGNOFF PASS; the phase-margin spread is 6.93
 deg (pm_spread_deg), the quiescent current at ss_cold and ss_hot is 0.576 and 1.419 of its tt
 value (goals iq_low_ratio and iq_high_ratio, 0.5 to 2), and the planted fault ab_mabn_gate is
-caught by d1_balance. Three stretch rows miss their targets and stand in signoff/pending: THD
-into 2 kohm, the gain into 10 kohm and the UGB with 2 kohm. doc/datasheet.rst compares each row
+caught by d1_balance. Four stretch rows miss their targets and stand in signoff/pending: THD
+into 2 kohm, the gain into 10 kohm, the UGB with 2 kohm and the model's settling within 5 %. The
+model's rows and the planted fault ab_model_tail, which model_settling catches at tt (16.37 %),
+are this revision's. doc/datasheet.rst compares each row
 on the schematic core and on the extracted core.
 
 <!-- results shrike_ab: generated by python3 -m shrike.results; do not edit by hand -->
@@ -149,16 +152,16 @@ on the schematic core and on the extracted core.
 |---|---|---|---|---|---|---|---|
 | dc_gain | at least 66 dB | 75.967 | 73.098 (ff_hot) | met | extracted | extracted | extracted |
 | ugb | at least 10 MHz | 14.69 | 11.341 (ss_cold) | met | extracted | extracted | extracted |
-| pm | at least 55 deg | 72.275 | 68.243 (ss_hot) | met | extracted | extracted | extracted |
+| pm | at least 55 deg | 72.275 | 68.242 (ss_hot) | met | extracted | extracted | extracted |
 | pm_top | at most 180 deg | 72.275 | 75.169 (ff_hot) | met (stretch) | extracted | extracted | extracted |
 | slew_rise | at least 5 V/us | 13.463 | 8.4818 (ss_cold) | met | extracted | extracted | extracted |
 | slew_fall | at least 5 V/us | 13.178 | 8.1671 (ss_cold) | met | extracted | extracted | extracted |
 | offset_sigma | at most 3 mV | 1.6516 | 1.6578 (ss_cold, sigma of 100 samples) | met | extracted | extracted | extracted |
-| settling | at most 500 ns | 113.94 | 133.72 (ff_hot) | met | extracted | extracted | extracted |
+| settling | at most 500 ns | 113.92 | 133.71 (ff_hot) | met | extracted | extracted | extracted |
 | supply_current | at most 280 uA | 250.38 | 250.38 (tt) | met | extracted | extracted | extracted |
 | startup | at least 1 uA | 10.005 | 6.5075 (ss_cold) | met | extracted | extracted | extracted |
 | ugb_heavy | at least 10 MHz | 13.223 | 10.058 (ss_cold) | met | extracted | extracted | extracted |
-| pm_heavy | at least 55 deg | 77.845 | 74.228 (ff_cold) | met | extracted | extracted | extracted |
+| pm_heavy | at least 55 deg | 77.844 | 74.228 (ff_cold) | met | extracted | extracted | extracted |
 | thd | at most -60 dB | -64.045 | -60.535 (ff_hot rl=2k) | met | extracted | extracted | extracted |
 | thd_accuracy | at most -80 dB | -141.19 | -134.54 (ss_cold rl=2k) | met | extracted | extracted | extracted |
 | gain_10k | at least 60 dB | 65.017 | 62.533 (ff_hot) | met | extracted | extracted | extracted |
@@ -168,13 +171,16 @@ on the schematic core and on the extracted core.
 | drive_sink | at least 0.5 mA | 10.539 | 5.8715 (ff_hot) | met | extracted | extracted | extracted |
 | idd_off | at most 1 uA | 0.00098931 | 0.021111 (ff_hot) | met | extracted | extracted | extracted |
 | out_off | at most 50 mV | 0.00033527 | 0.00033527 (tt) | met | extracted | extracted | extracted |
+| model_settling | at most 15 % | 7.8078 | 9.6414 (ss_cold) | met | extracted | extracted | extracted |
+| model_settling_5pct | at most 5 % | 7.8078 | 9.6414 (ss_cold) | missed (stretch) | extracted | extracted | extracted |
+| model_gain_error | at most 1 % | 0.00425 | 0.13012 (ff_hot) | met | extracted | extracted | extracted |
 | dc_gain_10pct | at least 72.6 dB | 75.967 | 73.098 (ff_hot) | met (stretch) | extracted | extracted | extracted |
 | ugb_10pct | at least 11 MHz | 14.69 | 11.341 (ss_cold) | met (stretch) | extracted | extracted | extracted |
-| pm_10pct | at least 60.5 deg | 72.275 | 68.243 (ss_hot) | met (stretch) | extracted | extracted | extracted |
+| pm_10pct | at least 60.5 deg | 72.275 | 68.242 (ss_hot) | met (stretch) | extracted | extracted | extracted |
 | slew_rise_10pct | at least 5.5 V/us | 13.463 | 8.4818 (ss_cold) | met (stretch) | extracted | extracted | extracted |
 | slew_fall_10pct | at least 5.5 V/us | 13.178 | 8.1671 (ss_cold) | met (stretch) | extracted | extracted | extracted |
 | offset_sigma_10pct | at most 2.7 mV | 1.6516 | 1.6578 (ss_cold, sigma of 100 samples) | met (stretch) | extracted | extracted | extracted |
-| settling_10pct | at most 450 ns | 113.94 | 133.72 (ff_hot) | met (stretch) | extracted | extracted | extracted |
+| settling_10pct | at most 450 ns | 113.92 | 133.71 (ff_hot) | met (stretch) | extracted | extracted | extracted |
 | supply_current_10pct | at most 252 uA | 250.38 | 250.38 (tt) | met (stretch) | extracted | extracted | extracted |
 | thd_10pct | at most -63 dB | -64.045 | -60.535 (ff_hot rl=2k) | missed (stretch) | extracted | extracted | extracted |
 | gain_10k_10pct | at least 63 dB | 65.017 | 62.533 (ff_hot) | missed (stretch) | extracted | extracted | extracted |
@@ -268,7 +274,7 @@ The project needs these tools on the machine: ngspice, Magic, Netgen, the sky130
 $PDK_ROOT, and `signoff`, the project's sign-off. `make test` runs `signoff run` on every
 configuration in signoff/; the last line of each is its verdict, and only SIGNOFF PASS is
 signed off.
-`.ci/run` on a clean clone of commit 24869b9, with an empty HOME, took 14 min 47 s on 8 cores.
+`.ci/run` on a clean clone of commit 367c580, with an empty HOME, took 16 min 53 s on 8 cores.
 
 ## Where things are
 
