@@ -84,16 +84,16 @@ class Model:
     which the loop carries to OUT as the slow tail after the overshoot; node P's term is the
     first, with k_P = pp/zp - 1 and tau_P = 1/(2 pi pp). The rest of the path:
 
-        v_P' = (v_in - v_P) / tau_in
+        v_I' = (v_in - v_I) / tau_in
         v_F' = 2 pi pf (beta v_out - v_F)
-        e    = v_P - v_F + vos + (the slow terms above)
+        e    = v_I - v_F + vos + (the slow terms above)
         e2'  = 2 pi p2 (e - e2)
         v1'  = -2 pi p1 v1 + S sat(2 pi a0 p1 e2 / S),  sat(u) = u / (1 + |u|^n)^(1/n)
         v_out = v1 - v1' / (2 pi z)
 
-    The pair gives at most its tail current into Cc, S = sr_rise or sr_fall by the sign of e2,
-    with a knee whose sharpness n is the pair's (near 2 in weak inversion, larger in strong);
-    Small-signal, with K(s) = sum of k_i s tau_i / (1 + s tau_i), the closed loop from the input
+    v_I is the input as the pair sees it and v_F the feedback at INN. The pair gives at most its
+    tail current into Cc, S = sr_rise or sr_fall by the sign of e2, with a knee of sharpness n
+    fitted to the follower's edge. Small-signal, with K(s) = sum of k_i s tau_i / (1 + s tau_i), the closed loop from the input
     is
 
         A / ((1 + s tau_in) (1 + A H (1 + K)))
