@@ -30,9 +30,6 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 VARIANTS = {"a": "shrike_amp (class A)", "ab": "shrike_amp_ab (class AB)"}
 THD_LIMIT = -60.0
 
-_LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+?)(?: rl=(?P<rl>\S+))?: (?P<rest>.*)$")
-
-
 class LoadError(Exception):
     pass
 
@@ -45,25 +42,41 @@ def ohms(text: str) -> float:
     return float(m[1]) * {None: 1.0, "k": 1e3, "meg": 1e6}[m[2]]
 
 
-def read_lines(lines: list[str], wanted: set[tuple[str, str, str | None]]) -> dict:
-    """(bench, corner, rl) -> {figure: value} for every wanted key; a message in place of
-    figures, or a key missing, is an error."""
+def read_runs(lines: list[str], wanted, at: str, error: type[Exception]) -> dict:
+    """(bench, corner, value of the parameter at) -> {figure: value} for every wanted key, from
+    signoff sim's lines "BENCH CORNER[ AT=VALUE]: figures". wanted maps each key to the figures
+    that it must hold, or is a set of keys that need none; a message in place of figures, a
+    figure that must be there missing or not finite, or a key missing, is an error."""
+    need = wanted if isinstance(wanted, dict) else dict.fromkeys(wanted, ())
+    pattern = re.compile(rf"^(?P<bench>\S+) (?P<corner>\S+?)(?: {at}=(?P<at>\S+))?: (?P<rest>.*)$")
     out: dict = {}
     for line in lines:
-        m = _LINE.match(line.rstrip("\n"))
+        m = pattern.match(line.rstrip("\n"))
         if not m:
             continue
-        key = (m["bench"], m["corner"], m["rl"])
-        if key not in wanted:
+        key = (m["bench"], m["corner"], m["at"])
+        if key not in need:
             continue
+        where = " ".join(k for k in key if k)
         items = parse_items(m["rest"])
         if items is None:
-            raise LoadError(f"{' '.join(k for k in key if k)} printed no figures: {m['rest']}")
-        out[key] = {name: float(value) for name, value, _ in items}
-    missing = [" ".join(k for k in key if k) for key in sorted(wanted, key=str) if key not in out]
+            raise error(f"{where} printed no figures: {m['rest']}")
+        figures = {name: float(value) for name, value, _ in items}
+        for name in need[key]:
+            if name not in figures:
+                raise error(f"{where} printed no {name}")
+            if not math.isfinite(figures[name]):
+                raise error(f"{where}: {name} is {figures[name]}")
+        out[key] = figures
+    missing = [" ".join(k for k in key if k) for key in sorted(need, key=str) if key not in out]
     if missing:
-        raise LoadError(f"no figures for {', '.join(missing)}")
+        raise error(f"no figures for {', '.join(missing)}")
     return out
+
+
+def read_lines(lines: list[str], wanted: set[tuple[str, str, str | None]]) -> dict:
+    """(bench, corner, rl) -> {figure: value} for every wanted key (read_runs)."""
+    return read_runs(lines, wanted, "rl", LoadError)
 
 
 def run(name: str, benches: list[str], corners: list[str], loads: list[str] | None,

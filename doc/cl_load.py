@@ -18,10 +18,9 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import NullFormatter
 
-from doc.ab_load import commit, rst_table
+from doc.ab_load import commit, read_runs, rst_table
 from doc.plots import signoff_sim
 from shrike.results import core_view
-from shrike.sim import parse_items
 
 CONFIG = "doc/cl_load.toml"
 RUNS = Path("build/signoff/cl_load")
@@ -42,9 +41,6 @@ ZERO_FIGURES = ("rzgm", "gm_ms", "cc_pf", "cx_devices_pf", "co_devices_pf")
 # extracted net names of X, OUT and Cc's plate on Mz (Y), the same in both cores
 NET_X, NET_OUT, NET_Y = "x", "OUT", "x2_y"
 
-_LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+?)(?: cl=(?P<cl>\S+))?: (?P<rest>.*)$")
-
-
 class LoadError(Exception):
     pass
 
@@ -59,31 +55,8 @@ def picofarads(text: str) -> float:
 
 def read_lines(lines: list[str], wanted: dict) -> dict:
     """(bench, corner, cl) -> {figure: value} for every key of wanted, which maps each key to the
-    figures that it must hold; a message in place of figures, a figure missing or not finite,
-    or a key missing, is an error."""
-    out: dict = {}
-    for line in lines:
-        m = _LINE.match(line.rstrip("\n"))
-        if not m:
-            continue
-        key = (m["bench"], m["corner"], m["cl"])
-        if key not in wanted:
-            continue
-        where = " ".join(k for k in key if k)
-        items = parse_items(m["rest"])
-        if items is None:
-            raise LoadError(f"{where} printed no figures: {m['rest']}")
-        figures = {name: float(value) for name, value, _ in items}
-        for name in wanted[key]:
-            if name not in figures:
-                raise LoadError(f"{where} printed no {name}")
-            if not math.isfinite(figures[name]):
-                raise LoadError(f"{where}: {name} is {figures[name]}")
-        out[key] = figures
-    missing = [" ".join(k for k in key if k) for key in sorted(wanted, key=str) if key not in out]
-    if missing:
-        raise LoadError(f"no figures for {', '.join(missing)}")
-    return out
+    figures that it must hold (doc.ab_load.read_runs)."""
+    return read_runs(lines, wanted, "cl", LoadError)
 
 
 def wiring(netlist: Path) -> dict:
