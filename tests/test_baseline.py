@@ -182,7 +182,8 @@ TRACKING = [
     "Not a sign-off. Schematic of shrike_bias, shrike_core_ab, shrike_fb; runs in x/spec\n",
 ]
 
-CLASS_A_TABLE = """phase margin (deg), ac loop slew step benches at the limits' five corners
+# the phase-margin part, the same for both variants
+PM_TABLE = """phase margin (deg), ac loop slew step benches at the limits' five corners
 corner    product, schematic    product, extracted    baseline, schematic   
 tt        72.35                 72.35                 72.35                 
 ss_cold   75.66                 76.16                 73.66                 
@@ -195,7 +196,9 @@ phase-margin spread, greatest less least over the five corners
   product, extracted: 7.45 deg (76.16 at ss_cold, 68.71 at ss_hot)  (extracted)
   baseline, schematic: 9.95 deg (73.66 at ss_cold, 63.71 at ss_hot)  (schematic)
 
-R_Z gm6 in the unity-gain follower (headroom bench), least and greatest
+"""
+
+CLASS_A_TABLE = PM_TABLE + """R_Z gm6 in the unity-gain follower (headroom bench), least and greatest
   product, schematic: 4.41 (ss_cold) to 4.8 (ss_hot), at tt 4.52  (schematic)
   baseline, schematic: 3.3 (ss_cold) to 10.3 (ss_hot), at tt 4.51  (schematic)
 """
@@ -204,20 +207,7 @@ R_Z gm6 in the unity-gain follower (headroom bench), least and greatest
 BASELINE_RZ = {"tt": 6.0084, "ss_cold": 4.3609, "ss_hot": 12.422, "ff_cold": 4.4045,
                "ff_hot": 6.916}
 
-CLASS_AB_TABLE = """phase margin (deg), ac loop slew step benches at the limits' five corners
-corner    product, schematic    product, extracted    baseline, schematic   
-tt        72.35                 72.35                 72.35                 
-ss_cold   75.66                 76.16                 73.66                 
-ss_hot    67.71                 68.71                 63.71                 
-ff_cold   70.10                 71.60                 64.10                 
-ff_hot    73.02                 75.02                 65.02                 
-
-phase-margin spread, greatest less least over the five corners
-  product, schematic: 7.95 deg (75.66 at ss_cold, 67.71 at ss_hot)  (schematic)
-  product, extracted: 7.45 deg (76.16 at ss_cold, 68.71 at ss_hot)  (extracted)
-  baseline, schematic: 9.95 deg (73.66 at ss_cold, 63.71 at ss_hot)  (schematic)
-
-R_Z (gm6 + gm7) in the unity-gain follower (tracking bench), least and greatest
+CLASS_AB_TABLE = PM_TABLE + """R_Z (gm6 + gm7) in the unity-gain follower (tracking bench), least and greatest
   product, schematic: 4.35 (ss_cold) to 8.15 (ff_hot), at tt 6.01  (schematic)
   baseline, schematic: 4.36 (ss_cold) to 12.4 (ss_hot), at tt 6.01  (schematic)
 """
