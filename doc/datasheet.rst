@@ -56,7 +56,9 @@ load                           2 pF, with the gain-2 divider (80 kohm) where it 
 input common mode              0.25 to 0.6 V with the pair saturated at every corner and
                                crossing but fs, 125 C (see Known limits); regulating from
                                0.15 V
-output, gain 2                 0.25 to 1.55 V within 0.1 % of its line at every corner
+output, gain 2                 0.25 to 1.55 V within 0.1 % of its line at the five
+                               corners; from 0.3 V at the crossings but fs, 125 C (see
+                               Known limits)
 =============================  ===========================================================
 
 Electrical characteristics
@@ -65,29 +67,29 @@ Electrical characteristics
 Minimum, tt and maximum over the five corners, 2 pF load. The worst corner is named where the
 limit is one-sided.
 
-========================================  ======  ======  ======  ==============  =============
-parameter                                 min     tt      max     limit           worst corner
-========================================  ======  ======  ======  ==============  =============
-open-loop DC gain (dB)                    72.71   73.39   73.39   >= 66           ff_hot
-unity-gain bandwidth (MHz)                11.62   15.05   20.06   >= 10           ss_cold
-phase margin, follower (deg)              73.09   77.32   80.63   >= 55           ff_cold
-phase margin, gain 2 (deg)                61.36   66.05   69.70   >= 55           ss_hot
-slew rate, rising (V/us)                  7.53    12.56   19.97   >= 5            ss_cold
-slew rate, falling (V/us)                 8.45    13.14   19.59   >= 5            ss_cold
-input offset sigma, 100 samples (mV)      1.61    1.64    1.64    <= 3            ff_hot
-gain-2 settling, 0.15 to 0.40 V (ns)      102.8   106.8   148.9   <= 500          ss_cold
-supply current, gain 2 (uA)                       200.1           <= 280          tt only
-reference current after start-up (uA)     6.51    10.00   15.27   >= 1            ss_cold
-input noise at 100 kHz (nV/rtHz)          16.9    21.6    27.6    <= 30 stretch   ff_hot
-loop gain at gain 2, INP 0.15 V (dB)      53.5    60.5    61.7    >= 40           ff_hot
-gain-2 output error at INP 0.15 V (%)     0.007   0.027   0.061   <= 1            ss_cold
-PSRR from VDD, 1 kHz (dB)                 87.4    92.4    98.8    >= 60           ss_cold
-PSRR from VDD, 100 kHz (dB)               72.5    74.1    74.9    >= 40           ss_cold
-CMRR, 1 kHz (dB)                          83.5    96.1    97.8    >= 60           ss_hot
-output range at gain 2, low end (V)       0.115   0.167   0.244   <= 0.3          ff_hot
-output range at gain 2, high end (V)      1.555   1.761   1.948   >= 1.2          ss_hot
-wake-up from EN, to 0.1 % (us)            0.41    0.56    0.93    <= 10           ss_cold
-========================================  ======  ======  ======  ==============  =============
+===========================================  ======  ======  ======  ==============  =============
+parameter                                    min     tt      max     limit           worst corner
+===========================================  ======  ======  ======  ==============  =============
+open-loop DC gain, follower, INP 0.5 V (dB)  72.71   73.39   73.39   >= 66           ff_hot
+unity-gain bandwidth (MHz)                   11.62   15.05   20.06   >= 10           ss_cold
+phase margin, follower (deg)                 73.09   77.32   80.63   >= 55           ff_cold
+phase margin, gain 2 (deg)                   61.36   66.05   69.70   >= 55           ss_hot
+slew rate, rising (V/us)                     7.53    12.56   19.97   >= 5            ss_cold
+slew rate, falling (V/us)                    8.45    13.14   19.59   >= 5            ss_cold
+input offset sigma, 100 samples (mV)         1.61    1.64    1.64    <= 3            ff_hot
+gain-2 settling, 0.15 to 0.40 V (ns)         102.8   106.8   148.9   <= 500          ss_cold
+supply current, gain 2 (uA)                          200.1           <= 280          tt only
+reference current after start-up (uA)        6.51    10.00   15.27   >= 1            ss_cold
+input noise at 100 kHz (nV/rtHz)             16.9    21.6    27.6    <= 30 stretch   ff_hot
+loop gain at gain 2, INP 0.15 V (dB)         53.5    60.5    61.7    >= 40           ff_hot
+gain-2 output error at INP 0.15 V (%)        0.007   0.027   0.061   <= 1            ss_cold
+PSRR from VDD, 1 kHz (dB)                    87.4    92.4    98.8    >= 60           ss_cold
+PSRR from VDD, 100 kHz (dB)                  72.5    74.1    74.9    >= 40           ss_cold
+CMRR, 1 kHz (dB)                             83.5    96.1    97.8    >= 60           ss_hot
+output range at gain 2, low end (V)          0.115   0.167   0.244   <= 0.3          ff_hot
+output range at gain 2, high end (V)         1.555   1.761   1.948   >= 1.2          ss_hot
+wake-up from EN, to 0.1 % (us)               0.41    0.56    0.93    <= 10           ss_cold
+===========================================  ======  ======  ======  ==============  =============
 
 The phase-margin spread over the five corners is 7.54 deg (80.63 deg at ff_hot less 73.09 deg
 at ff_cold), within the specification's stretch target of 8 deg. Input noise meets its
@@ -106,7 +108,8 @@ by a kit inverter, to the moment after which the gain-2 output stays within 0.1 
 
 At the thirteen crossings of shrike_cross.toml the same PSRR, CMRR and wake-up benches gave at
 least 84.9 dB, 72.3 dB, 78.2 dB and at most 0.96 us (``signoff sim`` on commit 5897daa, outside
-CI). The output range holds there too but for fs, 125 C, res and cap low (see Known limits).
+CI). There the output range's low end holds only the 0.3 V of row x_out_range_low, not 0.25 V,
+and not at fs, 125 C, res and cap low (see Known limits).
 
 The input common-mode range of the follower, where the input pair is saturated by 0.1 V
 (headroom bench, follower's input ramped from 0.05 to 0.7 V and read on a 5 mV grid, blocks on
@@ -660,7 +663,8 @@ Known limits
   from INP 0.355 V (0.295 V at 1.98 V). The output still follows within 0.67 % there, and the
   gain-2 output stays within 0.1 % of its line only from 0.346 V (0.308 V at 1.98 V). Four
   attempts are recorded in design failures, section 8.
-- The open-loop gain falls at low output levels with the divider as load: 59.5 dB at OUT
+- The open-loop gain falls under the specification's 66 dB at low output levels, both in the
+  follower near the bottom of the input range and with the divider as load: 59.5 dB at OUT
   0.3 V at ff_hot (loop gain 53.5 dB at gain 2 with INP 0.15 V, plus the divider's 6.0 dB).
 - At gain 2, R_Z gm6 falls to 2.41 at ss_cold (target 3.43; shrike_margins.toml, schematic),
   since the divider takes current from M6. The gain-2 phase margin stays at 61.2 deg or more.
